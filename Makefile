@@ -22,8 +22,9 @@ banks:
 	$(PYTHON) tools/gen_filter_banks.py
 
 # Main job: power-up calibration at the typical corner
+# --samples 0 leaves out the mismatch rows, which make check runs at the slow corner.
 cal: all
-	$(SIGNOFF) sim signoff/sabrit.toml cal --corner tt
+	$(SIGNOFF) sim signoff/sabrit.toml cal --corner tt --samples 0
 
 # Measurement tests
 test:

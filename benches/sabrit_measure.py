@@ -148,6 +148,21 @@ def first_rise(time, value, level):
     return float(time[index] + (level - value[index]) / span * (time[index + 1] - time[index]))
 
 
+def crossing_times(time, value, level, rising):
+    """Every crossing of a level in one direction, interpolated, in time order."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("the signal and the time differ in length or are too short")
+    above = value > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[found]) / (value[found + 1] - value[found])
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
 # Start-up
 
 def settle_time(time, ok):

@@ -3,8 +3,12 @@ Design failures
 
 Each failure met while the first cut was designed is kept here with its cause and its fix. The
 figures come from block testbenches run in ngspice while the block was designed, at the corner
-named. Those testbenches are not kept in the project, and the sign-off benches do not repeat
-every one of them.
+named. Most of those testbenches are not kept in the project, and the sign-off benches do not
+repeat every one of them. The calibration path's figures are the exception. The comparator
+bench (benches/comparator.sp) holds the comparator's offset, the decision bench
+(benches/decision.sp) its decision time, and the divider bench (benches/divider.sp) the ratio
+error of the half-supply divider, each with its own row in the sign-off configuration at the slow
+corner.
 
 Amplifier core
 --------------
@@ -51,7 +55,11 @@ Comparator offset too large
    The first comparator had an nfet_01v8_lvt input pair of 8/1 µm and 2/0.5 µm latch devices, and
    its offset reached over 10 mV. The low-threshold device matches worse (a threshold mismatch
    slope of about 5.5 mV·µm against 3.4 mV·µm), so the pair became nfet_01v8 at 16/2 µm with 6/1 µm
-   latch devices. The 3σ offset is now about 4 mV at tt and at the slow corner (30 seeds).
+   latch devices. The 3σ offset is now about 4 mV at tt and at the slow corner (30 seeds). The
+   comparator bench repeats that figure on the comparator_offset row: over 30 mismatch samples
+   at the slow corner the offset at the replica and the divider has a mean of 0.82 mV and a
+   sigma of 1.03 mV, so the mean ± 3σ lies from −2.28 to +3.92 mV (``signoff sim
+   signoff/sabrit.toml comparator --corner slow``).
 
 Kickback onto the divider
    With a 40 kΩ divider and 2 pF on the half-supply node, each strobe moved that node by about
