@@ -44,6 +44,20 @@ Header mirror error at the slow corner
    across it and the headers 0.37 V. The headers and the reference are now 1 µm long, and the
    error is within −7% and +8% over the corners.
 
+Output stage out of saturation at the fast corner
+   IMD3 at the specification's tones and amplitude was −99.9 dBc at the slow corner but −58.8 dBc
+   at the fast corner (ff, 1.89 V, 85 °C), with the same loop gain at both. The operating point at
+   fast (``signoff sim``, imd3 bench with ``op``) showed the stage-3 header node h3 at 0.82 V,
+   only 0.29 V above the 0.535 V output common mode, because the 192/0.35 µm output PMOS needs
+   just 0.29 V of gate-source voltage there. At the upper output peak of 0.78 V the PMOS had
+   0.04 V across it and left saturation. The output NMOS and the common-mode sinks kept over
+   0.19 V above their saturation voltage at the lower peak. The output PMOS is now 48/0.35 µm.
+   Its source then sits 0.48 V above the output common mode at fast, and the slow corner keeps
+   0.34 V across the stage-3 header. IMD3 at fast went from −58.8 to −70.8 dBc (−68.7 dBc at
+   64 µm, −73.4 dBc at 32 µm, the last with only 0.28 V on the header at slow), −70.5 dBc at fast
+   and 1.71 V, and −88.2 dBc at tt. The phase margin at gain code 4 moved by under 2°. The row
+   imd3_every_corner now holds −60 dBc at every corner.
+
 Calibration path
 ----------------
 

@@ -5,6 +5,9 @@
 * Reference diode, 10 uA drawn out of ibias
 * Every header is 1 um long because the reference sits near 0.7 V VSD and the
 * headers near 0.3 V at slow. At 0.5 um the mirror lost 16% there.
+* At the fast corner the reference sits near 0.5 V and the headers near 0.9 V,
+* so the headers run up to 8% high. That costs only current at fast, where no
+* row bounds it, so the headers are not lengthened further.
 XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA/um, overdrive near 0.1 V
 
 * Stage 1 and its network, 142 uA
