@@ -8,7 +8,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sabrit_cal.sv
 
-.PHONY: all banks cal test check pending clean
+.PHONY: all banks cal test check pending clean imd3-sweep
 
 all: $(BUILD)/sabrit_cal.vvp
 
@@ -35,6 +35,10 @@ check: all test
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# IMD3 against tone amplitude at the slow corner, recorded in doc/imd3_sweep.rst
+imd3-sweep: all
+	$(PYTHON) tools/imd3_sweep.py
 
 pending:
 	@cat signoff/pending

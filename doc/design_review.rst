@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification and working
-concrete cases through it by hand. Nothing was simulated in the review. Each finding below keeps
+concrete cases through it on paper from the plan's own figures. Nothing was simulated in the review. Each finding below keeps
 its failing case, its severity, the fix taken into the design and the run that covers it. A run
 that comes with later work is not built yet and stands in the pending list (``signoff/pending``).
 

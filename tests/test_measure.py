@@ -26,7 +26,7 @@ def second_order(frequencies, f0, q):
 
 
 def corner_ratio(q):
-    """-3 dB frequency over f0 of a second-order low-pass, solved by hand."""
+    """-3 dB frequency over f0 of a second-order low-pass, solved in closed form."""
     b = 1 / q**2 - 2
     return math.sqrt((-b + math.sqrt(b * b + 4)) / 2)
 
