@@ -22,7 +22,8 @@ that comes with later work is not built yet and stands in the pending list (``si
      - Inverter networks on stages 1 and 2 only. The output common mode is sensed by two equal
        resistors and restored by an inverter loop referenced to a replica of the stage-1 inverter.
      - ``imd3`` bench at the slow corner, which prints the lowest and highest value of each
-       output. The run at the corner crossings comes with the closing of the corners.
+       output, and the project row imd3_every_corner. The run at the corner crossings
+       (``make crossings``) is recorded in ``doc/crossings.rst``.
    * - 2
      - With the network carrying the stage current, each stage has a common-mode gain near 1, and
        the cross-connected capacitor closes a common-mode loop of 0.8 to 0.9 (15 to 20 dB of
@@ -53,16 +54,17 @@ that comes with later work is not built yet and stands in the pending list (``si
      - Geometric levels, a divider of interleaved units, R2 of four units, a comparator offset of
        5 mV at 3σ, and the amplifier's offset built into the replica target.
      - Rows bandwidth_mismatch and peaking_mismatch of the ``cal`` bench at the slow corner, five
-       samples. The longer mismatch sweep, a make target with its result recorded, comes with
-       the closing of mismatch.
+       samples, and the rows of the comparator and divider benches. The sweep of 30 samples at
+       the slow and fast corners (``make mismatch``) is recorded in ``doc/crossings.rst``.
    * - 6
      - At 520 kHz the feedback factor is 0.214, so a 30 MHz loop leaves 21.8 dB of loop gain, and
        the output reaches 0.35 V at the slow corner.
      - medium
      - Loop unity-gain frequency of 35 MHz or more, output window 0.35 to 0.85 V, open-loop IM3 of
        −40 dBc or less at ±0.25 V each side at the slow corner.
-     - Row imd3 at the slow corner. The open-loop IM3 bench of the amplifier comes with the
-       closing of the corners.
+     - Row imd3 at the slow corner. In place of an open-loop IM3 bench, IMD3 is swept against the
+       tone amplitude at the slow corner on the extracted core (``make imd3-sweep``, recorded in
+       ``doc/imd3_sweep.rst``), which shows the margin to the row.
    * - 7
      - A start-up bench passes an output latched at a rail, and a search that never runs passes
        at the typical corner, where the reset code is right.
@@ -91,8 +93,8 @@ that comes with later work is not built yet and stands in the pending list (``si
        corner.
      - medium
      - The inverter PMOS bulk is tied to its header node.
-     - ``startup`` and ``imd3`` at the slow corner. The run at the corner crossings comes with
-       the closing of the corners.
+     - ``startup`` and ``imd3`` at the slow corner, and the run at the corner crossings
+       (``make crossings``, recorded in ``doc/crossings.rst``).
    * - 11
      - The current budget did not add up.
      - low
@@ -123,3 +125,66 @@ the shortest run that shows it.
        signed step between 1.7 and 2.3 dB at every corner.
      - Rows gain_step_low and gain_step_high of the ``zt`` bench, and the planted fault that
        exchanges the taps of codes 6 and 7.
+
+Review of the layout, model, logic and flow
+-------------------------------------------
+
+The plan's sections on the layout of the core, the model, the logic and the flow, and the
+start-up windows, were read against the specification, the tool notes, the locked limits and
+the first cut's netlists and benches, with the measured figures of the first cut at hand. Nothing
+was simulated in that reading. The findings are numbered on from the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The start-up bench read the header currents by device name. Extraction renumbers the
+       devices, so on the drawn core those vectors do not exist and start-up gives no value at
+       any corner.
+     - high
+     - The start-up bench reads each header current (h1, h2, h3, ha, hc) by net. The probe step
+       moves the drains of the header devices, found by their nets, onto a probe net with a 0 V
+       source back to the header net.
+     - Row startup on the extracted core at every corner, and the tests of the probe step
+       (``tests/test_probe.py``), which fail when a probe finds no device or lands on a wrong
+       net.
+   * - 13
+     - Under a layout fault only nets labelled in the top cell keep their names, so with only the
+       ports labelled the probe step finds no n1p or sense in the faulted copy and the run fails
+       instead of catching the fault.
+     - medium
+     - The layout labels n1p, n1n, n2p, n2n, sense, h1, h2, h3, ha and hc on metal in the core's
+       top cell, as labels and not ports.
+     - The test that extracts the faulted copy of the layout and finds every probed net in it,
+       and the planted layout fault caught in CI.
+   * - 14
+     - A slip in the R2 unit count cannot move the model's own bandwidth, because the model fits
+       only the resistor unit and the −3 dB frequency hardly depends on R2.
+     - medium
+     - The fault that must move the model changes C2 by at least 20% at codes 0, 3 and 6 in a way
+       that the fit sees, and its shift is computed before it is planted.
+     - That planted fault on the row model_bw_mhz. It comes with the model and stands in the
+       pending list until then.
+   * - 15
+     - The model cannot give IMD3 over amplitude, because its amplifier is linear, and a mismatch
+       spread on it would hold rounding alone.
+     - medium
+     - IMD3 over amplitude stays on transistors. The model's mismatch record draws the divider
+       ratio, the comparator offset and the replica-against-filter error from the spreads that
+       the block benches measure.
+     - ``make imd3-sweep`` at the slow corner on the extracted core, recorded in
+       ``doc/imd3_sweep.rst``. The model's mismatch record comes with the model.
+   * - 16
+     - The amplifier's offset reaches the output with gain 1 at DC, because no DC current flows in
+       R2 or R3, so a window of eleven times the offset passes ten times the real spread.
+     - low
+     - The window on the differential output is sized from the spread measured under mismatch,
+       with a stated margin.
+     - Row startup_mismatch at the slow and fast corners, and the tests of the settling criterion
+       on a started, a dead and a latched record.
