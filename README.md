@@ -69,6 +69,8 @@ bash .ci/run
 
 `make check` runs the measurement tests and `signoff run` on each configuration in `signoff/`, and `make` alone builds the search logic for co-simulation.
 
+`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Two longer runs stay outside CI, and `doc/crossings.rst` records their results. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 25 minutes on three cores), and `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 70 minutes on three cores).
+
 ## Results
 
 The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone at commit c426f66 on 2026-12-23 (signoff 1.6c, verdict SIGNOFF OPEN, report `build/signoff/sabrit/report.json`). Every figure is a schematic figure: the blocks are transistors with junction areas and estimated wire loads, and nothing is drawn yet. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
@@ -103,4 +105,5 @@ The rows that the specification holds on the extracted amplifier (phase margin, 
 
 - `doc/design_review.rst` keeps the review of the plan and the test that covers each finding.
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
+- `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
 - `signoff/pending` lists every row that is not met yet and every part that is not built.

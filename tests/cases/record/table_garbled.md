@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit |
+|---|---|---|---|
+| a | b | c | d |
