@@ -1,5 +1,5 @@
 SABRIT comparator decision time bench
-.param input=3.9m ramp_centre=0.9
+.param input=2.8m input_centre=0.9 cap_code=3
 .include $ROOT/benches/cal_block.inc
 
 * Time allowed
@@ -12,16 +12,15 @@ SABRIT comparator decision time bench
 * decision buffer's output) within 90 ns of the comparator's clock.
 
 * Smallest input that the search must resolve
-* An input under the comparator's 3-sigma offset (3.9 mV at slow, comparator bench)
+* An input under the comparator's 3-sigma offset (2.9 mV at slow, comparator bench)
 * is decided by the offset anyway, so the search needs a prompt decision only from
-* there up. The bench applies 3.9 mV of either sign at the pins. The comparator's
-* own offset (0.9 mV at slow) then leaves one sign 3.0 mV beyond its trip point.
+* there up. The bench applies 2.8 mV of either sign at the pins, just under it.
 
 * Replica input, low before the first strobe, then high, then low again
 * 20 kOhm on the replica's 7.9 pF settles each step within 1 us and leaves vrep
 * almost free during the 100 ns strobe.
-Vstep step 0 pwl(0 {ramp_centre - input} 1.3u {ramp_centre - input} 1.301u {ramp_centre + input}
-+ 2.5u {ramp_centre + input} 2.501u {ramp_centre - input})
+Vstep step 0 pwl(0 {input_centre - input} 1.3u {input_centre - input} 1.301u {input_centre + input}
++ 2.5u {input_centre + input} 2.501u {input_centre - input})
 Rstep step vrep 20k
 
 * Strobe, one clock period high every 1.2 us as in the search
@@ -36,10 +35,10 @@ option numdgt=9
 * Centre the input on the divider
 op
 let centre = v(vhalf)
-alterparam ramp_centre = $&centre
+alterparam input_centre = $&centre
 reset
 
-* Step at 0.2 ns or less
+* Keep the step at 0.2 ns or less
 * Coarser steps shorten the regeneration by up to 20 %. At 0.2 ns the figure lies
 * within 4 % of a run at 0.05 ns.
 save v(vrep) v(vhalf) v(cmp_clock) v(cmp_logic)

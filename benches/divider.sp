@@ -1,4 +1,5 @@
 SABRIT half-supply divider bench
+.param cap_code=3
 .include $ROOT/benches/cal_block.inc
 
 * Comparator idle, replica held near half supply

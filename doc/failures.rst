@@ -70,10 +70,11 @@ Comparator offset too large
    its offset reached over 10 mV. The low-threshold device matches worse (a threshold mismatch
    slope of about 5.5 mV·µm against 3.4 mV·µm), so the pair became nfet_01v8 at 16/2 µm with 6/1 µm
    latch devices. The 3σ offset is now about 4 mV at tt and at the slow corner (30 seeds). The
-   comparator bench repeats that figure on the comparator_offset row: over 30 mismatch samples
-   at the slow corner the offset at the replica and the divider has a mean of 0.82 mV and a
-   sigma of 1.03 mV, so the mean ± 3σ lies from −2.28 to +3.92 mV (``signoff sim
-   signoff/sabrit.toml comparator --corner slow``).
+   comparator bench repeated that figure on the comparator_offset row: over 30 mismatch samples
+   at the slow corner the offset at the replica and the divider had a mean of 0.82 mV and a
+   sigma of 1.03 mV, so the mean ± 3σ lay from −2.28 to +3.92 mV (``signoff sim
+   signoff/sabrit.toml comparator --corner slow``). The crossings later showed more at the fast
+   corners (see below).
 
 Kickback onto the divider
    With a 40 kΩ divider and 2 pF on the half-supply node, each strobe moved that node by about
@@ -84,6 +85,21 @@ Hysteresis in the SR latch
    A NAND latch loaded the StrongARM outputs with a capacitance that depended on its state (about
    5 mV of hysteresis), and both sides crossing mid-rail glitched the output. One low-threshold
    inverter a side now feeds a NOR latch, and the output is taken from it through two inverters.
+
+Comparator offset at the fast crossings
+   The first run at the crossing corners (``make crossings``) put the comparator's mean ± 3σ offset
+   at −2.05 to +5.20 mV at fast_high_passives and −1.82 to +4.77 mV at fast_hot_1v71, against
+   5 mV. Without mismatch the offset at the fast corner moved with the capacitor code, +2.36 mV at
+   code 1, +1.74 mV at code 3 and +0.77 mV at code 7, and it kept its sign with the comparator's
+   inputs exchanged, so it came from the inputs' loads and not from the comparator. It was
+   kickback. Each strobe pulls both inputs down by about 7 mV, and vrep and the fixed 8.2 pF
+   reservoir on vhalf took unequal steps wherever their capacitances differed. The reservoir is now
+   a copy of the replica bank, with the same fixed part and the same seven segments switched by the
+   same thermometer lines, so both inputs carry equal capacitance at every code and corner. The
+   offset without mismatch now lies within ±0.15 mV at codes 1, 3 and 7 at the slow and fast
+   corners, and over 30 samples the mean ± 3σ lies from −2.86 to +2.73 mV at slow and from −3.38
+   to +2.91 mV at fast_high_passives (``signoff sim crossings/sabrit_crossings.toml comparator
+   --corner slow,fast_high_passives --samples 30``).
 
 Testbenches
 -----------

@@ -105,9 +105,11 @@ def read_log(path):
     failures = []
     for line in text.splitlines():
         found = re.match(r"row (\w+), ([^:]+): (.*)$", line)
+        summary = re.match(r"\w+ [^:]*: (.*)$", line)
         if found:
             verdicts[found.group(1)] = (found.group(2), found.group(3))
-        elif re.match(r"\w+ [^:]*: .*(runs failed|exited with|failed|error)", line, re.IGNORECASE):
+        elif summary and not line.startswith("Not a sign-off") and not re.match(r"[\w.]+=", summary.group(1)):
+            # Take a summary that is not a list of name=value figures as the fault of its run.
             failures.append(line.strip())
     return verdicts, failures
 

@@ -96,7 +96,8 @@ XMSW6 b6 t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMTIE6 b6 tb6 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
 
 * half-supply divider, 2 x 32 units
-* Each half is two strings of 16 units in parallel (20 kOhm), so vhalf settles on its reservoir within 0.1 us.
+* Each half is two strings of 16 units in parallel (20 kOhm). vhalf settles on its reservoir with a
+* time constant of 0.11 us at code 7, well within the 1 us from a code change to the next strobe.
 * Upper and lower units alternate along the row, so a gradient cancels in the ratio.
 XRUA01 vdd ua01 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRLA01 vhalf la01 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -167,14 +168,34 @@ XRLB16 lb15 dfoot vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 * With the footer open, the upper half pulls vhalf to vdd and no current flows. pd itself is not needed here.
 XMPD dfoot pdb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 30 Ohm, 0.04 % of VDD
 
-* vhalf reservoir
-* The comparator kicks both inputs down by about 22 fC at each strobe. vhalf carries as much
-* capacitance as vrep at mid code, so the two kicks match within 1 mV.
-XCH0 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=28.49 l=28.49 ; fifth of 8.2 pF
-XCH1 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=28.49 l=28.49 ; fifth of 8.2 pF
-XCH2 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=28.49 l=28.49 ; fifth of 8.2 pF
-XCH3 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=28.49 l=28.49 ; fifth of 8.2 pF
-XCH4 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=28.49 l=28.49 ; fifth of 8.2 pF
+* vhalf reservoir, a copy of the replica bank
+* The comparator kicks both inputs down at each strobe. vhalf switches the same segments
+* as vrep, so the two carry equal capacitance at every code and corner and the kicks match.
+XCH0 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF0
+XCH1 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF1
+XCH2 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF2
+XCH3 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF3
+XCHS0 vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=16.00 l=16.00 ; as XCS0
+XMHSW0 h0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW0
+XMHTIE0 h0 tb0 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE0
+XCHS1 vhalf h1 sky130_fd_pr__cap_mim_m3_1 w=16.67 l=16.67 ; as XCS1
+XMHSW1 h1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW1
+XMHTIE1 h1 tb1 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE1
+XCHS2 vhalf h2 sky130_fd_pr__cap_mim_m3_1 w=17.36 l=17.36 ; as XCS2
+XMHSW2 h2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW2
+XMHTIE2 h2 tb2 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE2
+XCHS3 vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09 ; as XCS3
+XMHSW3 h3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW3
+XMHTIE3 h3 tb3 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE3
+XCHS4 vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=18.84 l=18.84 ; as XCS4
+XMHSW4 h4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW4
+XMHTIE4 h4 tb4 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE4
+XCHS5 vhalf h5 sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63 ; as XCS5
+XMHSW5 h5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW5
+XMHTIE5 h5 tb5 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE5
+XCHS6 vhalf h6 sky130_fd_pr__cap_mim_m3_1 w=20.45 l=20.45 ; as XCS6
+XMHSW6 h6 t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW6
+XMHTIE6 h6 tb6 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE6
 
 * wire loads
 Cwrep vrep vss 30f
