@@ -31,7 +31,7 @@ Rcal_pd cal_pd 0 1k
 Rrep_chg rep_chg 0 1k
 Rrep_dis rep_dis 0 1k
 
-* Capacitor code of the replica
+* Capacitor code of the replica and the reservoir
 Vt0 t0_d 0 {(cap_code > 0) ? vdd : 0}
 Vt1 t1_d 0 {(cap_code > 1) ? vdd : 0}
 Vt2 t2_d 0 {(cap_code > 2) ? vdd : 0}
