@@ -69,7 +69,7 @@ bash .ci/run
 
 `make check` runs the measurement tests and `signoff run` on each configuration in `signoff/`, and `make` alone builds the search logic for co-simulation.
 
-`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Two longer runs stay outside CI, and `doc/crossings.rst` records their results. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 25 minutes on three cores), and `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 70 minutes on three cores).
+`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Two longer runs stay outside CI, and `doc/crossings.rst` records their results. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 22 minutes on three cores), and `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 60 minutes on three cores).
 
 ## Results
 
