@@ -33,9 +33,4 @@ XMh3g h3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=1
 XMha ha ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ replica and its load at the stage-1 density
 XMhc hc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 25 uA and 50 uA inverters
 
-* Wire load of the header rails
-Cwh1 h1 vdd 50f
-Cwh2 h2 vdd 30f
-Cwh3 h3 vdd 80f
-
 .ends sabrit_bias

@@ -19,7 +19,4 @@ XMpd ctrl ctrl hc hc sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=
 XMsp outp ctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 300 uA, six times the stage-3 NMOS
 XMsn outn ctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ equal to XMsp
 
-* Wire load of the sense line
-Cws sense vss 10f
-
 .ends sabrit_cm_control

@@ -10,8 +10,4 @@ XMpp outp inp h h sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 
 XMnn outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMnp
 XMpn outn inn h h sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMpp
 
-* Wire load to the compensation capacitors
-Cwp outp vss 30f
-Cwn outn vss 30f
-
 .ends sabrit_stage1

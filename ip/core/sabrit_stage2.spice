@@ -8,8 +8,4 @@ XMpp outp inp h h sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 ad=13.92 as=13.92 pd=96
 XMnn outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as XMnp
 XMpn outn inn h h sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as XMpp
 
-* Wire load to the output stage gates
-Cwp outp vss 30f
-Cwn outn vss 30f
-
 .ends sabrit_stage2

@@ -11,8 +11,4 @@ XMpp outp inp h h sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 ad=55.68 as=55.68 pd=
 XMnn outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMnp
 XMpn outn inn h h sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as XMpp
 
-* Wire load to the filter banks
-Cwp outp vss 60f
-Cwn outn vss 60f
-
 .ends sabrit_stage3
