@@ -90,6 +90,9 @@ set pitch 0.8
 set slot_gap 0.6
 set min_slot 2.6
 
+# MIM capacitors keep 1.34 um from metal3 that is not their own plate
+set cap_clearance 1.6
+
 # Read the schematic
 proc spice_lines {path} {
     set handle [open $path]
@@ -209,6 +212,16 @@ proc rect {layer x1 y1 x2 y2} {
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via1 with the wider metal1 end along the wire it lands on (x or y)
+proc via1 {x y along} {
+    square via1 $x $y 0.26
+    if {$along eq "x"} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
 }
 
 # Read a generated cell's shapes in um
@@ -368,10 +381,15 @@ proc wire_mos {slot x y left right} {
     set guard [bounds $guard]
 
     # Join the gate contacts
+    # A short gate's contact is narrower than the via pad, so the bar is at
+    # least 0.4 um long.
     lassign [bounds $gates] gx1 gy1 gx2 gy2
-    rect metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.06}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.06}]
+    set gate_x [expr {($gx1 + $gx2) / 2.0}]
+    set bar_left [expr {min($gx1 - 0.06, $gate_x - 0.2)}]
+    set bar_right [expr {max($gx2 + 0.06, $gate_x + 0.2)}]
     set gate_y [expr {($gy1 + $gy2) / 2.0}]
-    square via1 [expr {($gx1 + $gx2) / 2.0}] $gate_y 0.26
+    rect metal1 $bar_left [expr {$gate_y - 0.13}] $bar_right [expr {$gate_y + 0.13}]
+    via1 $gate_x $gate_y x
     rect metal2 $left [expr {$gate_y - $wire / 2}] $right [expr {$gate_y + $wire / 2}]
 
     # Tie sources to the guard ring, which is the bulk tap, and strap drains
@@ -382,15 +400,16 @@ proc wire_mos {slot x y left right} {
         if {$index % 2 == 0} {
             rect metal1 [expr {$sx1 - 0.03}] [lindex $guard 3] [expr {$sx2 + 0.03}] $sy1
         } else {
-            square via1 [expr {($sx1 + $sx2) / 2.0}] $drain_y 0.26
+            via1 [expr {($sx1 + $sx2) / 2.0}] $drain_y y
         }
         incr index
     }
     rect metal2 $left [expr {$drain_y - $wire / 2}] $right [expr {$drain_y + $wire / 2}]
 
-    # Pick up the guard ring
+    # Pick up the guard ring, thickened to the via pad to leave no notch
     set guard_y [expr {([lindex $guard 1] + [lindex $guard 3]) / 2.0}]
-    square via1 [expr {([lindex $guard 0] + [lindex $guard 2]) / 2.0}] $guard_y 0.26
+    rect metal1 [lindex $guard 0] [expr {$guard_y - 0.13}] [lindex $guard 2] [expr {$guard_y + 0.13}]
+    via1 [expr {([lindex $guard 0] + [lindex $guard 2]) / 2.0}] $guard_y x
     rect metal2 $left [expr {$guard_y - $wire / 2}] $right [expr {$guard_y + $wire / 2}]
 
     set middle [expr {($left + $right) / 2.0}]
@@ -405,7 +424,7 @@ proc end_contacts {contacts} {
     foreach item $contacts {
         lassign $item x1 y1 x2 y2
         rect viali [expr {$x1 + 0.08}] [expr {$y1 + 0.085}] [expr {$x2 - 0.08}] [expr {$y2 - 0.085}]
-        rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.055}] [expr {$x2 - 0.05}] [expr {$y2 - 0.055}]
+        rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.025}] [expr {$x2 - 0.05}] [expr {$y2 - 0.025}]
     }
 }
 
@@ -427,7 +446,7 @@ proc wire_res {slot x y left right} {
     }
     if {!$covered} {end_contacts $contacts}
 
-    # Pick up the guard ring
+    # Pick up the guard ring, thickened as for MOS
     set body_bottom [lindex [bounds $contacts] 1]
     set guard {}
     foreach item [layer_rects $shapes metal1] {
@@ -436,7 +455,8 @@ proc wire_res {slot x y left right} {
     }
     set guard [bounds $guard]
     set guard_y [expr {([lindex $guard 1] + [lindex $guard 3]) / 2.0}]
-    square via1 [expr {([lindex $guard 0] + [lindex $guard 2]) / 2.0}] $guard_y 0.26
+    rect metal1 [lindex $guard 0] [expr {$guard_y - 0.13}] [lindex $guard 2] [expr {$guard_y + 0.13}]
+    via1 [expr {([lindex $guard 0] + [lindex $guard 2]) / 2.0}] $guard_y x
     rect metal2 $left [expr {$guard_y - $wire / 2}] $right [expr {$guard_y + $wire / 2}]
     set pickups [list [list $bulk [expr {$left + 0.3}] $guard_y metal2]]
 
@@ -457,7 +477,7 @@ proc wire_res {slot x y left right} {
         lassign $ends bottom top
         lappend pickups [list $second {*}$top metal1]
         lassign $bottom bx by
-        square via1 $bx $by 0.26
+        via1 $bx $by y
         set jog [expr {$right - 0.3}]
         rect metal2 [expr {$bx - 0.2}] [expr {$by - $wire / 2}] [expr {$jog + 0.2}] [expr {$by + $wire / 2}]
         lappend pickups [list $first $jog $by metal2]
@@ -493,6 +513,7 @@ foreach row $rows {
     lassign $row row_name row_kind slots
     set items {}
     set width 0
+    set gap [expr {$row_kind eq "cap" ? $cap_clearance : $slot_gap}]
     foreach slot $slots {
         if {[lindex $slot 0] eq "gap"} {
             lappend items [dict create gap [lindex $slot 1]]
@@ -503,9 +524,9 @@ foreach row $rows {
         lassign [dict get $item entry bounds] bx1 by1 bx2 by2
         dict set item size [expr {max($bx2 - $bx1, $min_slot)}]
         lappend items $item
-        set width [expr {$width + [dict get $item size] + $slot_gap}]
+        set width [expr {$width + [dict get $item size] + $gap}]
     }
-    lappend row_slots [list $row_name $row_kind $items [expr {$width - $slot_gap}]]
+    lappend row_slots [list $row_name $row_kind $items [expr {$width - $gap}] $gap]
 }
 
 # Place rows from the top, each below the channel that routes it
@@ -514,7 +535,7 @@ set cursor 0.0
 set serial 0
 set half_width 0.0
 foreach row $row_slots {
-    lassign $row row_name row_kind items width
+    lassign $row row_name row_kind items width gap
     set half_width [expr {max($half_width, $width / 2.0)}]
     set nets {}
     set height 0
@@ -530,7 +551,7 @@ foreach row $row_slots {
         dict set tracks $net $y
         set y [expr {$y - $pitch}]
     }
-    set top [grid [expr {$y - 0.4}]]
+    set top [grid [expr {$y - 0.4 - ($row_kind eq "cap" ? $cap_clearance : 0.0)}]]
 
     # Place devices with their tops on one line, centred on the axis
     set x [expr {-$width / 2.0}]
@@ -559,7 +580,7 @@ foreach row $row_slots {
             set well [bounds [layer_rects [dict get $item entry shapes] nwell]]
             lappend wells [list [lindex [dict get $item nets] 3] [shifted $well $origin_x $origin_y]]
         }
-        set x [expr {$x + $size + $slot_gap}]
+        set x [expr {$x + $size + $gap}]
     }
 
     # Merge the wells of neighbouring PMOS on one bulk net
@@ -615,9 +636,11 @@ foreach channel $channels {
         set track [dict get $tracks $net]
         if {$layer eq "metal4"} {
             rect metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$track + $half}]
-            square via3 $x $track $wire
+            # Widen the via pad to metal3's minimum area
+            square via3 $x $track 0.5
+            square via2 $x $track 0.5
         } else {
-            if {$layer eq "metal1"} {square via1 $x $y 0.26}
+            if {$layer eq "metal1"} {via1 $x $y y}
             square via2 $x $y $wire
             rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$track + $half}]
         }
