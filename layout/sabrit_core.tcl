@@ -13,6 +13,10 @@ cd $cell_dir
 # finger width is its schematic width over all the fingers it is given.
 # "dummy DEV NF" draws a copy of DEV's finger with every terminal on DEV's
 # source (or, for a resistor, on vss), so LVS drops it as shorted.
+# Stage 1 and network 1 split every device in two halves placed mirrored
+# about the axis, so each device's centroid lies on it. Their fingers stay
+# one per half because 1 um and 2 um fingers cost stage 1 about 2 dB of
+# gain at the fast corner.
 set rows {
     {bias mos {
         {dummy bias/Mh2a 1}
@@ -25,14 +29,14 @@ set rows {
     }}
     {stage1_pmos mos {
         {dummy stage1/Mpp 1}
-        {network1/Mpsp 6} {network1/Mpcp 6} {stage1/Mpp 5} {stage1/Mpn 5} {network1/Mpcn 6} {network1/Mpsn 6}
-        {network1/Mpsn 6} {network1/Mpcn 6} {stage1/Mpn 5} {stage1/Mpp 5} {network1/Mpcp 6} {network1/Mpsp 6}
+        {network1/Mpsp 1} {network1/Mpcp 1} {stage1/Mpp 1} {stage1/Mpn 1} {network1/Mpcn 1} {network1/Mpsn 1}
+        {network1/Mpsn 1} {network1/Mpcn 1} {stage1/Mpn 1} {stage1/Mpp 1} {network1/Mpcp 1} {network1/Mpsp 1}
         {dummy stage1/Mpp 1}
     }}
     {stage1_nmos mos {
         {dummy stage1/Mnp 1}
-        {network1/Mnsp 6} {network1/Mncp 6} {stage1/Mnp 5} {stage1/Mnn 5} {network1/Mncn 6} {network1/Mnsn 6}
-        {network1/Mnsn 6} {network1/Mncn 6} {stage1/Mnn 5} {stage1/Mnp 5} {network1/Mncp 6} {network1/Mnsp 6}
+        {network1/Mnsp 1} {network1/Mncp 1} {stage1/Mnp 1} {stage1/Mnn 1} {network1/Mncn 1} {network1/Mnsn 1}
+        {network1/Mnsn 1} {network1/Mncn 1} {stage1/Mnn 1} {stage1/Mnp 1} {network1/Mncp 1} {network1/Mnsp 1}
         {dummy stage1/Mnp 1}
     }}
     {stage2_pmos mos {
