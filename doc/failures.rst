@@ -44,6 +44,23 @@ Header mirror error at the slow corner
    across it and the headers 0.37 V. The headers and the reference are now 1 µm long, and the
    error is within −7% and +8% over the corners.
 
+Core layout
+-----------
+
+Open-loop gain lost to narrow fingers
+   With stage 1 and network 1 drawn in 1 µm (NMOS) and 2 µm (PMOS) fingers, the extracted core had
+   58.7 dB of open-loop gain at the fast corner against 60.3 dB for the schematic, and stage 1
+   alone lost 1.9 dB. Narrow fingers fall into other model bins than the schematic's single
+   devices. Each device of stage 1 and network 1 is now drawn as two single-finger halves, and the
+   extracted core gives 60.3 dB at the fast corner (core_gain bench,
+   ``signoff sim signoff/sabrit_core.toml core_gain --corner fast``).
+
+MIM capacitors too close to other metal3
+   With 0.6 µm between neighbouring capacitors, Magic's capm.11 rule (1.34 µm from a capacitor
+   to metal3 that is not its own plate) failed 941 times against the next bottom plate and the
+   via pads above the row. The capacitor row now keeps 1.6 µm between its slots and below its
+   channel.
+
 Calibration path
 ----------------
 
