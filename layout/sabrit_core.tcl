@@ -53,7 +53,7 @@ set rows {
     }}
     {stage3_pmos mos {
         {dummy stage3/Mpp 1}
-        {stage3/Mpp 8} {stage3/Mpp 8} {stage3/Mpn 8} {stage3/Mpn 8}
+        {stage3/Mpp 3} {stage3/Mpp 3} {stage3/Mpn 3} {stage3/Mpn 3}
         {dummy stage3/Mpn 1}
     }}
     {stage3_nmos mos {
