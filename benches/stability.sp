@@ -1,6 +1,7 @@
 SABRIT loop stability
-.param gain_code=4 cap_code=3
-.include $ROOT/ip/core/sabrit_core.spice
+.include @HEADER@
+.include @NETLIST@
+.param gain_code=@GAIN@ cap_code=@CAP@
 
 * Closed loop with every probe in place
 * One run injects at one probe. The idle probes are 0 V sources and open
@@ -15,16 +16,11 @@ Rbias ibias 0 10Meg
 Cpd xp xn 5p
 Cloadp outp 0 2p
 Cloadn outn 0 2p
-* Amplifier, wired as in sabrit_core
-Xbias ibias h1 h2 h3 ha hc vdd sabrit_bias
-Xstage1 gp gn n1p n1n h1 0 sabrit_stage1
-Xnetwork1 n1p n1n h1 0 sabrit_network1
-Xstage2 n1bp n1bn n2p n2n h2 0 sabrit_stage2
-Xnetwork2 n2p n2n h2 0 sabrit_network2
-Xstage3 n2p n2n outp outn h3 0 sabrit_stage3
-Xmiller n1p n1n n2p n2n outp outn 0 sabrit_miller
-Xsense outp outn sa 0 sabrit_cm_sense
-Xcontrol sb outp outn ha hc 0 sabrit_cm_control
+
+* Amplifier with its inner loops broken at ports
+* The stage-2 gates sit on n1bp and n1bn, and the control's sense inverter on
+* sb, while everything else stays on n1p, n1n and sa.
+Xcore gp gn outp outn ibias vdd 0 n1p n1bp n1n n1bn sa sb sabrit_core_probed
 
 * Filter, one bank set per side
 Xr3p xp fp s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 sabrit_gain_bank

@@ -1,0 +1,57 @@
+"""SABRIT command bench helpers"""
+
+import os
+import re
+import subprocess
+import sys
+
+from sabrit_measure import MeasureError
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCHEMATIC = os.path.join(ROOT, "ip", "core", "sabrit_core.spice")
+
+
+def fill(template, values):
+    """Deck text from a template in benches/, with every @FIELD@ filled."""
+    with open(os.path.join(HERE, template)) as handle:
+        text = handle.read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    leftover = re.findall(r"@[A-Z]+@", text)
+    if leftover:
+        raise MeasureError(f"{template}: unfilled fields {leftover}")
+    return text
+
+
+def fixture():
+    """The bench fixture with the project's root written in."""
+    with open(os.path.join(HERE, "sabrit_fixture.inc")) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
+def parameter(name):
+    """An integer parameter that signoff passes as SIGNOFF_<NAME>."""
+    key = f"SIGNOFF_{name.upper()}"
+    if key not in os.environ:
+        raise MeasureError(f"{key} is not set")
+    try:
+        return int(float(os.environ[key]))
+    except ValueError as error:
+        raise MeasureError(f"{key} is '{os.environ[key]}', not a code") from error
+
+
+def simulate(folder, name, text, bench):
+    """Run one ngspice deck in the run folder; any error fails the bench."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    print(f"{bench}: running {name}", file=sys.stderr, flush=True)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+        raise MeasureError(f"ngspice {name} failed; see {name}.log")
