@@ -67,12 +67,15 @@ that comes with later work is not built yet and stands in the pending list (``si
      - A start-up bench passes an output latched at a rail, and a search that never runs passes
        at the typical corner, where the reset code is right.
      - medium
-     - Start-up counts as settled only inside the window (output common mode in range,
-       differential output within 5 mV, header currents within 10% of their targets). Every
-       figure of the calibration bench is taken after cal_done.
-     - Rows startup and function. The planted fault that opens the bias mirror leaves the
-       start-up run without a value. Sign-off counts such a run as an error and not as a catch,
-       so that fault is judged on the transimpedance row, which it moves to 106 dBΩ.
+     - Start-up counts as settled only inside its windows (output common mode in the output
+       window, differential output and every header current near its target), which are sized
+       from the spread under mismatch. Every figure of the calibration bench is taken after
+       cal_done.
+     - Rows startup, startup_mismatch and function, and the tests of the settling criterion on a
+       dead mirror and an output held at a rail. The planted fault that opens the bias mirror
+       gives the start-up run no value, because its probe step refuses headers whose gates
+       leave the mirror. Sign-off counts such a run as an error and not as a catch, so that fault
+       is judged on the transimpedance row, which it moves to 106 dBΩ.
    * - 8
      - A maximum over tones above the reference reads −0.001 dB of peaking on a monotonic
        response.
@@ -123,3 +126,48 @@ the shortest run that shows it.
        signed step between 1.7 and 2.3 dB at every corner.
      - Rows gain_step_low and gain_step_high of the ``zt`` bench, and the planted fault that
        exchanges the taps of codes 6 and 7.
+
+Review of the layout and start-up plan
+--------------------------------------
+
+A reading of the plan with its sections on the layout of the core, the model, the logic and the
+start-up windows found the cases below, among others that belong to those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The start-up bench read the header currents by device name. Extraction renumbers the
+       devices, so on the drawn core the vectors would not exist and startup would give no value
+       at any corner. The stability deck built its loops from the core's parts for the same
+       reason, and cannot do so from one flat netlist.
+     - high
+     - Both benches are command benches that rewrite the core through one probe step. It finds
+       devices by their nets and roles, moves the stage-2 gates, the sense inverter's gates and
+       the header drains onto probe nets, and puts a 0 V source into each header net.
+     - ``tests/test_probe.py`` on a hierarchical schematic and on extraction-shaped netlists
+       with split and merged fingers, exchanged drains and an unnamed inner net, and on a
+       missing device, a device on a wrong net and a missing finger. Rows phase_margin,
+       cm_loop_peak and startup.
+   * - 2
+     - Under a layout fault only labelled nets keep their names, so a probe that looks for n1p
+       or sense finds nothing and the fault counts as no catch.
+     - medium
+     - The core's layout labels n1p, n1n, n2p, n2n, sense, h1, h2, h3, ha and hc. The probe step
+       names only ports and those nets, and binds the control's inner net by its role.
+     - ``tests/test_probe.py`` with the inner net renamed. The layout fault in CI comes with the
+       layout.
+   * - 3
+     - The amplifier's offset reaches the output with gain 1, because no DC current flows in R2
+       or R3. A differential window of 11 times the offset would pass ten times the real spread.
+     - low
+     - The differential window is sized from the output spread measured under mismatch at slow
+       and fast, with its reason next to it in the start-up bench.
+     - Row startup_mismatch at slow and fast, eight samples each, and the test of the criterion
+       on an output held at a rail.

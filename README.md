@@ -99,6 +99,29 @@ The same run planted two faults in a copy of the project, and both were caught. 
 
 The rows that the specification holds on the extracted amplifier (phase margin, IMD3 and the model's agreement) stay open until the core is drawn, and so does everything listed in `signoff/pending`.
 
+## Probes in the core
+
+The stability and start-up benches are command benches. Each reads sabrit_core from the netlist that signoff hands it, extracted or schematic, flattens it when it is the hierarchical schematic, and writes a probed copy into the run folder with `benches/sabrit_probe.py`. A probe moves device terminals, found by their nets, onto a probe net.
+
+| Probe | Devices moved | Their other nets | Probe net |
+|---|---|---|---|
+| n1p, n1n | Stage-2 inputs: gate on n1p (n1n), channel on n2p (n2n) | vss or h2 | n1bp, n1bn, ports of sabrit_core_probed |
+| sense | Sense inverter of the control: gate on sense | its inner net, vss or ha | senseb, a port of sabrit_core_probed |
+| h1, h2, h3, ha, hc | Headers: channel between the net and vdd | gate on ibias, bulk on vdd | h1_probe and so on, with a 0 V source vprobe_h1 and so on back to the net |
+
+Stage 1, network 1 and the Miller capacitors stay on n1p and n1n, and the sense resistors and capacitors stay on sense. Each role states how many devices the schematic holds. Because extraction may split or merge fingers, the netlist under test must hold the schematic's total width and lengths in each role rather than its count. A probe that finds no device, another width, or a device on an unexpected net fails the run. You can run the step alone, for example `python3 benches/sabrit_probe.py NETLIST OUTPUT --probe stage1 --probe sense`.
+
+The rewritten stability bench gives the same figures as the earlier deck, which built its loops from the core's parts, at all 16 pairs of gain and capacitor codes at tt, slow and fast (`signoff sim -j 2 signoff/sabrit.toml stability --corner CORNER`, schematic, commit e09b8fc against 2bd8ee5).
+
+The start-up windows and the reason for each are kept in `benches/startup.py`, and the header targets come from the widths of the schematic's mirror. `signoff sim -j 1 signoff/sabrit.toml startup --samples 8` (schematic, commit 9fcebe2) gave these figures:
+
+| Row | Limit | Worst | Range | Status |
+|---|---|---|---|---|
+| Start-up time, tt, slow and fast | ≤ 20 µs | 0.926 µs at slow | 0.834 to 0.926 µs | met |
+| Start-up time, 8 mismatch samples at slow and at fast (project row) | ≤ 20 µs | 1.198 µs at slow, sample 5 | 0.81 to 1.198 µs | met |
+
+Over those 16 samples the outputs ended between 0.526 and 0.620 V of common mode and within 7.1 mV of each other, and the header currents between −10.2% (slow) and +13.1% (fast) of their targets.
+
 ## Documents
 
 - `doc/design_review.rst` keeps the review of the plan and the test that covers each finding.
