@@ -109,8 +109,8 @@ GROUPS = {"stage1": STAGE1, "sense": SENSE, "headers": HEADERS}
 # Reference diode of the header mirror
 REFERENCE_DIODE = Role(PFET, "ibias", ("ibias", "vdd"), "vdd", 1)
 
-# Total width must agree within this share, and every length exactly
-WIDTH_TOLERANCE = 0.005
+# Total width must agree within this share, as LVS allows, and every length exactly
+WIDTH_TOLERANCE = 0.01
 
 
 # Reading
@@ -284,6 +284,12 @@ def selected(element, probe):
     if not is_mosfet(element):
         return False
     nets = terminals(element)
+
+    # Leave dummies in place
+    # A device with its channel shorted carries no current (the layout's
+    # dummies, which netgen drops), so it stays as a load where it is drawn.
+    if nets["channel"][0] == nets["channel"][1]:
+        return False
     if probe.terminal == "gate":
         return nets["gate"] == probe.net and (probe.key is None or probe.key in nets["channel"])
     if probe.terminal == "channel":

@@ -119,8 +119,16 @@ def test_sense_probe_lands_on_sense_inverter():
     assert sorted(element.model for element in moved) == [sabrit_probe.NFET, sabrit_probe.PFET]
     assert all(element.nodes[1] == "senseb" and "a_1203_n512#" in channel(element) for element in moved)
     stay = [element for element in core.elements if "sense" in element.nodes]
-    assert len(stay) == 4 + 2
-    assert not any(sabrit_probe.is_mosfet(element) for element in stay)
+    assert len(stay) == 4 + 2 + 1
+    dummy, = [element for element in stay if sabrit_probe.is_mosfet(element)]
+    assert dummy.nodes == ["sense", "sense", "sense", "vss"]
+
+
+def test_dummies_stay_in_place():
+    core, _ = probed("probe_extracted.spice", ["stage1", "sense", "headers"])
+    dummies = [element for element in mosfets(core) if element.nodes[0] == element.nodes[2]]
+    assert sorted(tuple(element.nodes) for element in dummies) == [
+        ("h1", "h1", "h1", "h1"), ("sense", "sense", "sense", "vss"), ("vss", "vss", "vss", "vss")]
 
 
 def test_header_probes_read_every_header_by_net():

@@ -37,7 +37,8 @@ def extracted(flat):
     The stage-2 NMOS of the p side is split into two fingers, the seven h2
     headers are merged into one device with m=7, the drain and source of every
     PMOS in the control are exchanged, the control's inner net err loses its
-    name, and the schematic's estimated wire loads give way to parasitics.
+    name, dummies are added, and the schematic's estimated wire loads give way
+    to parasitics.
     """
     elements = []
     headers_h2 = []
@@ -60,6 +61,10 @@ def extracted(flat):
             elements.append(device("", nodes, element.model, width, length))
         else:
             elements.append(Element("", nodes, element.model, dict(element.params), list(element.rest)))
+    # Add dummies with their channel shorted, as the layout draws them
+    elements.append(device("", ["h1", "h1", "h1", "h1"], "sky130_fd_pr__pfet_01v8_lvt", 2, 0.7))
+    elements.append(device("", ["vss", "vss", "vss", "vss"], "sky130_fd_pr__nfet_01v8_lvt", 12, 0.6))
+    elements.append(device("", ["sense", "sense", "sense", "vss"], "sky130_fd_pr__nfet_01v8_lvt", 1, 0.6))
     for number, element in enumerate(elements):
         element.name = f"X{number}"
     for number, (first, second, value) in enumerate(PARASITICS):

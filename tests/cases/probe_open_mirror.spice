@@ -77,6 +77,9 @@ X64 outp xcontrol_ctrl vss vss sky130_fd_pr__nfet_01v8_lvt ad=41.76 pd=288.6 as=
 + l=0.3
 X65 outn xcontrol_ctrl vss vss sky130_fd_pr__nfet_01v8_lvt ad=41.76 pd=288.6 as=41.76 ps=288.6 w=144
 + l=0.3
+X66 h1 h1 h1 h1 sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.7
+X67 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=3.48 pd=24.58 as=3.48 ps=24.58 w=12 l=0.6
+X68 sense sense sense vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.6
 C0 n1p vss 12.4f
 C1 n1n vss 12.1f
 C2 sense vss 3.2f
