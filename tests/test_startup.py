@@ -116,3 +116,28 @@ def test_header_targets_follow_the_mirror_widths():
 def test_header_targets_need_a_schematic(tmp_path):
     with pytest.raises(ProbeError):
         startup.header_targets(str(tmp_path / "none.spice"))
+
+
+# Bench parameters
+
+def test_parameter_reads_a_code(monkeypatch):
+    import sabrit_bench
+    monkeypatch.setenv("SIGNOFF_GAIN_CODE", "6")
+    assert sabrit_bench.parameter("gain_code") == 6
+
+
+@pytest.mark.parametrize("value", [None, "six"])
+def test_parameter_missing_or_garbled_fails(monkeypatch, value):
+    import sabrit_bench
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_CAP_CODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CAP_CODE", value)
+    with pytest.raises(MeasureError):
+        sabrit_bench.parameter("cap_code")
+
+
+def test_template_must_be_filled():
+    import sabrit_bench
+    with pytest.raises(MeasureError, match="unfilled"):
+        sabrit_bench.fill("stability.sp", {"HEADER": "h.spice", "NETLIST": "n.spice"})
