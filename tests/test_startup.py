@@ -9,6 +9,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
+import sabrit_bench  # noqa: E402
 import startup  # noqa: E402
 from sabrit_measure import MeasureError, read_wrdata  # noqa: E402
 from sabrit_probe import ProbeError  # noqa: E402
@@ -121,14 +122,12 @@ def test_header_targets_need_a_schematic(tmp_path):
 # Bench parameters
 
 def test_parameter_reads_a_code(monkeypatch):
-    import sabrit_bench
     monkeypatch.setenv("SIGNOFF_GAIN_CODE", "6")
     assert sabrit_bench.parameter("gain_code") == 6
 
 
 @pytest.mark.parametrize("value", [None, "six"])
 def test_parameter_missing_or_garbled_fails(monkeypatch, value):
-    import sabrit_bench
     if value is None:
         monkeypatch.delenv("SIGNOFF_CAP_CODE", raising=False)
     else:
@@ -138,6 +137,5 @@ def test_parameter_missing_or_garbled_fails(monkeypatch, value):
 
 
 def test_template_must_be_filled():
-    import sabrit_bench
     with pytest.raises(MeasureError, match="unfilled"):
         sabrit_bench.fill("stability.sp", {"HEADER": "h.spice", "NETLIST": "n.spice"})
