@@ -395,6 +395,8 @@ def place(subcircuit, reference, probes, name=None):
                 raise ProbeError(f"probe {probe.name}: {role.model} total width {got_width:g} at l "
                                  f"{got_lengths}, the schematic has {want_width:g} at l {want_lengths}")
             for device in found[role]:
+                if device.name in moved:
+                    raise ProbeError(f"probes {moved[device.name].name} and {probe.name} both take {device.name}")
                 moved[device.name] = probe
             report.append(f"probe {probe.name}: {len(found[role])} {role.model} of total width "
                           f"{got_width:g} moved from {probe.net} to {probe.probe_net}")
