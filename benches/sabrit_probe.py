@@ -374,6 +374,8 @@ def place(subcircuit, reference, probes, name=None):
     existing = {node for element in subcircuit.elements for node in element.nodes}
     moved = {}
     report = []
+
+    # Check every role against the schematic
     for probe in probes:
         if probe.probe_net in existing:
             raise ProbeError(f"probe {probe.name}: the net {probe.probe_net} is already in {subcircuit.name}")
@@ -401,6 +403,7 @@ def place(subcircuit, reference, probes, name=None):
             report.append(f"probe {probe.name}: {len(found[role])} {role.model} of total width "
                           f"{got_width:g} moved from {probe.net} to {probe.probe_net}")
 
+    # Move the terminals
     elements = []
     for element in subcircuit.elements:
         probe = moved.get(element.name)
@@ -414,6 +417,7 @@ def place(subcircuit, reference, probes, name=None):
         elements.append(Element(element.name, nodes, element.model, dict(element.params),
                                 list(element.rest)))
 
+    # Join each probe net through a source or a port pair
     ports = list(subcircuit.ports)
     for probe in probes:
         if probe.source:
