@@ -49,6 +49,13 @@ def test_dead_mirror_fails():
         startup.settle_us(record("startup_dead_mirror.dat"), TARGETS)
 
 
+def test_dead_mirror_fails_on_the_currents_alone():
+    dead = record("startup_sample_fast.dat")
+    dead["h1"] = 0.0 * dead["h1"]
+    with pytest.raises(MeasureError, match="not settled"):
+        startup.settle_us(dead, TARGETS)
+
+
 def test_output_held_at_rail_fails():
     with pytest.raises(MeasureError, match="not settled"):
         startup.settle_us(record("startup_rail.dat"), TARGETS)
