@@ -113,7 +113,7 @@ Stage 1, network 1 and the Miller capacitors stay on n1p and n1n, and the sense 
 
 The rewritten stability bench gives the same figures as the earlier deck, which built its loops from the core's parts, at all 16 pairs of gain and capacitor codes at tt, slow and fast (`signoff sim -j 2 signoff/sabrit.toml stability --corner CORNER`, schematic, commit e09b8fc against 2bd8ee5).
 
-The start-up windows and the reason for each are kept in `benches/startup.py`, and the header targets come from the widths of the schematic's mirror. `signoff sim -j 1 signoff/sabrit.toml startup --samples 8` (schematic, commit 9fcebe2) gave these figures:
+The start-up windows and the reason for each are kept in `benches/startup.py`, and the header targets come from the widths of the schematic's mirror. `signoff sim -j 2 signoff/sabrit.toml startup --samples 8` (schematic, commit d70ebc2) gave these figures:
 
 | Row | Limit | Worst | Range | Status |
 |---|---|---|---|---|
