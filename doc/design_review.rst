@@ -69,12 +69,15 @@ that comes with later work is not built yet and stands in the pending list (``si
      - A start-up bench passes an output latched at a rail, and a search that never runs passes
        at the typical corner, where the reset code is right.
      - medium
-     - Start-up counts as settled only inside the window (output common mode in range,
-       differential output within 5 mV, header currents within 10% of their targets). Every
-       figure of the calibration bench is taken after cal_done.
-     - Rows startup and function. The planted fault that opens the bias mirror leaves the
-       start-up run without a value. Sign-off counts such a run as an error and not as a catch,
-       so that fault is judged on the transimpedance row, which it moves to 106 dBΩ.
+     - Start-up counts as settled only inside its windows (output common mode in the output
+       window, differential output and every header current near its target), which are sized
+       from the spread under mismatch. Every figure of the calibration bench is taken after
+       cal_done.
+     - Rows startup, startup_mismatch and function, and the tests of the settling criterion on a
+       dead mirror and an output held at a rail. The planted fault that opens the bias mirror
+       gives the start-up run no value, because its probe step refuses headers whose gates
+       leave the mirror. Sign-off counts such a run as an error and not as a catch, so that fault
+       is judged on the transimpedance row, which it moves to 106 dBΩ.
    * - 8
      - A maximum over tones above the reference reads −0.001 dB of peaking on a monotonic
        response.
@@ -151,9 +154,10 @@ was simulated in that reading. The findings are numbered on from the first table
      - The start-up bench reads each header current (h1, h2, h3, ha, hc) by net. The probe step
        moves the drains of the header devices, found by their nets, onto a probe net with a 0 V
        source back to the header net.
-     - Row startup on the extracted core at every corner, and the tests of the probe step
-       (``tests/test_probe.py``), which fail when a probe finds no device or lands on a wrong
-       net.
+     - Rows startup, phase_margin and cm_loop_peak on the extracted core at every corner, and
+       ``tests/test_probe.py`` on a hierarchical schematic and on extraction-shaped netlists
+       (split and merged fingers, exchanged drains, an unnamed inner net), which fails when a
+       probe finds no device, a finger is missing or a device lies on a wrong net.
    * - 13
      - Under a layout fault only nets labelled in the top cell keep their names, so with only the
        ports labelled the probe step finds no n1p or sense in the faulted copy and the run fails
