@@ -1,6 +1,5 @@
 """IMD3 against tone amplitude at the slow corner"""
 
-import csv
 import os
 import re
 import subprocess
@@ -41,11 +40,31 @@ def parse(text):
 
 
 def netlist_kind():
-    with open(os.path.join(OUT, "spec", "values.csv")) as handle:
-        kinds = {row["netlist"] for row in csv.DictReader(handle)}
+    """Netlist of the core in every run: its extraction from the layout, or the schematic."""
+    kinds = set()
+    runs = os.path.join(OUT, "spec", "imd3")
+    for folder in sorted(os.listdir(runs)):
+        with open(os.path.join(runs, folder, "cells.spice")) as handle:
+            text = handle.read()
+        if "* sabrit_core, extracted by Magic" in text:
+            kinds.add("extracted layout")
+        elif ".subckt sabrit_core " in text:
+            kinds.add("schematic")
+        else:
+            raise SystemExit(f"imd3_sweep: no sabrit_core in the cells of {folder}")
     if len(kinds) != 1:
         raise SystemExit(f"imd3_sweep: mixed netlists {sorted(kinds)}")
     return kinds.pop()
+
+
+def source_commit():
+    """Commit of the sources, marked when the tree holds changes beyond the generated record."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True, check=True).stdout.split("\n")
+    changed = [line for line in changes if line.strip() and not line.endswith(DOC)]
+    return commit + (" with uncommitted changes" if changed else "")
 
 
 def write_doc(command, runs, kind):
@@ -57,8 +76,9 @@ def write_doc(command, runs, kind):
         "",
         "The two tones of the imd3 bench (200 and 360 kHz) are scaled together from the",
         "specification's 0.5 Vpp differential output each, at the slow corner (ss, 1.71 V, −20 °C)",
-        f"and gain code 4, with the amplifier core simulated from its {kind} netlist. The run is",
-        f"``{' '.join(command)}``. A third-order product rises by 12 dB for each doubling of the",
+        f"and gain code 4, with the amplifier core simulated from its {kind}. The run is",
+        f"``{' '.join(command)}``, on the sources of commit {source_commit()}. A third-order",
+        "product rises by 12 dB for each doubling of the",
         "tones, so the margin to the row's −60 dBc at the specification's amplitude can be read",
         "from the slope.",
         "",
