@@ -13,7 +13,7 @@ RTL := rtl/sabrit_cal.sv
 CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep
+.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch
 
 all: $(BUILD)/sabrit_cal.vvp
 
@@ -42,8 +42,9 @@ layout-png: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) doc/sabrit_core_layout.png
 
 # Main job: power-up calibration at the typical corner
+# --samples 0 leaves out the mismatch rows, which make check runs at the slow corner.
 cal: all
-	$(SIGNOFF) sim signoff/sabrit.toml cal --corner tt
+	$(SIGNOFF) sim signoff/sabrit.toml cal --corner tt --samples 0
 
 # Measurement tests
 test:
@@ -59,6 +60,37 @@ check: all layout test
 # IMD3 against tone amplitude at the slow corner, recorded in doc/imd3_sweep.rst
 imd3-sweep: all layout
 	$(PYTHON) tools/imd3_sweep.py
+
+# Shortest benches at the crossings of the ranges, recorded in doc/crossings.rst
+# Each crossing runs on its own, so that every table of sign-off's holds one corner.
+# A bench that misses a row or fails must not stop the others, and the record lists it.
+CROSSINGS_CONFIG := crossings/sabrit_crossings.toml
+CROSSINGS := slow_cold_1v89 fast_hot_1v71 slow_low_passives fast_high_passives
+crossings: all layout
+	@for corner in $(CROSSINGS); do \
+		out=$(BUILD)/crossings/$$corner; mkdir -p $$out; \
+		echo "crossing $$corner: benches"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) zt startup noise imd3 decision cal --corner $$corner \
+			--samples 0 -j 3 --out $$out/benches > $$out/benches.log 2>&1; \
+		echo "crossing $$corner: stability at gain code 7 and capacitor code 7"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) stability --corner $$corner --at gain_code=7 --at cap_code=7 \
+			-j 3 --out $$out/stability > $$out/stability.log 2>&1; \
+		echo "crossing $$corner: comparator and divider, 30 samples"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) comparator divider --corner $$corner --samples 30 \
+			-j 3 --out $$out/mismatch > $$out/mismatch.log 2>&1; \
+	done; true
+	$(PYTHON) tools/record_runs.py crossings doc/crossings.rst $(addprefix $(BUILD)/crossings/,$(CROSSINGS))
+
+# Calibration with 30 mismatch samples at the slow and fast corners, recorded in doc/crossings.rst
+MISMATCH_CORNERS := slow fast
+mismatch: all layout
+	@for corner in $(MISMATCH_CORNERS); do \
+		out=$(BUILD)/mismatch/$$corner; mkdir -p $$out; \
+		echo "mismatch $$corner: cal, 30 samples"; \
+		$(SIGNOFF) sim signoff/sabrit.toml cal --corner $$corner --samples 30 -j 3 \
+			--out $$out/cal > $$out/cal.log 2>&1; \
+	done; true
+	$(PYTHON) tools/record_runs.py mismatch doc/crossings.rst $(addprefix $(BUILD)/mismatch/,$(MISMATCH_CORNERS))
 
 pending:
 	@cat signoff/pending
