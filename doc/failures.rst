@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed is kept here with its cause and its fix. The
-figures come from block testbenches run in ngspice while the block was designed, at the corner
-named. Most of those testbenches are not kept in the project, and the sign-off benches do not
+Each design failure met so far is kept here with its cause and its fix. The figures of the first
+cut come from block testbenches run in ngspice while the block was designed, at the corner named,
+and later entries name the run that gave them. Most of those testbenches are not kept in the project, and the sign-off benches do not
 repeat every one of them. The calibration path's figures are the exception. The comparator
 bench (benches/comparator.sp) holds the comparator's offset, the decision bench
 (benches/decision.sp) its decision time, and the divider bench (benches/divider.sp) the ratio
