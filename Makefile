@@ -43,7 +43,7 @@ layout-png: $(CORE_GDS)
 
 # Main job: power-up calibration at the typical corner
 # --samples 0 leaves out the mismatch rows, which make check runs at the slow corner.
-cal: all
+cal: all layout
 	$(SIGNOFF) sim signoff/sabrit.toml cal --corner tt --samples 0
 
 # Measurement tests
