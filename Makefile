@@ -3,12 +3,17 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sabrit_cal.sv
+CORE_GDS := $(BUILD)/layout/sabrit_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all banks cal test check pending clean imd3-sweep crossings mismatch
+.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch
 
 all: $(BUILD)/sabrit_cal.vvp
 
@@ -21,9 +26,24 @@ $(BUILD)/sabrit_cal.vvp: $(RTL)
 banks:
 	$(PYTHON) tools/gen_filter_banks.py
 
+# Core layout from its Magic script
+# Magic exits 0 when the script fails, so the GDS is removed first and must
+# be there afterwards.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/sabrit_core.tcl $(wildcard ip/core/*.spice)
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sabrit_core.tcl < /dev/null
+	test -s $@
+
+# Layout picture for the documents
+layout-png: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) doc/sabrit_core_layout.png
+
 # Main job: power-up calibration at the typical corner
 # --samples 0 leaves out the mismatch rows, which make check runs at the slow corner.
-cal: all
+cal: all layout
 	$(SIGNOFF) sim signoff/sabrit.toml cal --corner tt --samples 0
 
 # Measurement tests
@@ -31,14 +51,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off on every configuration
-check: all test
+check: all layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
 # IMD3 against tone amplitude at the slow corner, recorded in doc/imd3_sweep.rst
-imd3-sweep: all
+imd3-sweep: all layout
 	$(PYTHON) tools/imd3_sweep.py
 
 # Shortest benches at the crossings of the ranges, recorded in doc/crossings.rst
@@ -46,7 +66,7 @@ imd3-sweep: all
 # A bench that misses a row or fails must not stop the others, and the record lists it.
 CROSSINGS_CONFIG := crossings/sabrit_crossings.toml
 CROSSINGS := slow_cold_1v89 fast_hot_1v71 slow_low_passives fast_high_passives
-crossings: all
+crossings: all layout
 	@for corner in $(CROSSINGS); do \
 		out=$(BUILD)/crossings/$$corner; mkdir -p $$out; \
 		echo "crossing $$corner: benches"; \
@@ -63,7 +83,7 @@ crossings: all
 
 # Calibration with 30 mismatch samples at the slow and fast corners, recorded in doc/crossings.rst
 MISMATCH_CORNERS := slow fast
-mismatch: all
+mismatch: all layout
 	@for corner in $(MISMATCH_CORNERS); do \
 		out=$(BUILD)/mismatch/$$corner; mkdir -p $$out; \
 		echo "mismatch $$corner: cal, 30 samples"; \

@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed is kept here with its cause and its fix. The
-figures come from block testbenches run in ngspice while the block was designed, at the corner
-named. Most of those testbenches are not kept in the project, and the sign-off benches do not
+Each design failure met so far is kept here with its cause and its fix. The figures of the first
+cut come from block testbenches run in ngspice while the block was designed, at the corner named,
+and later entries name the run that gave them. Most of those testbenches are not kept in the project, and the sign-off benches do not
 repeat every one of them. The calibration path's figures are the exception. The comparator
 bench (benches/comparator.sp) holds the comparator's offset, the decision bench
 (benches/decision.sp) its decision time, and the divider bench (benches/divider.sp) the ratio
@@ -61,6 +61,23 @@ Output stage out of saturation at the fast corner
    64 µm, −73.4 dBc at 32 µm, the last with only 0.28 V on the header at slow), −70.5 dBc at fast
    and 1.71 V, and −88.2 dBc at tt. The phase margin at gain code 4 moved by under 2°. The row
    imd3_every_corner now holds −60 dBc at every corner.
+
+Core layout
+-----------
+
+Open-loop gain lost to narrow fingers
+   With stage 1 and network 1 drawn in 1 µm (NMOS) and 2 µm (PMOS) fingers, the extracted core had
+   58.7 dB of open-loop gain at the fast corner against 60.3 dB for the schematic, and stage 1
+   alone lost 1.9 dB. Narrow fingers fall into other model bins than the schematic's single
+   devices. Each device of stage 1 and network 1 is now drawn as two single-finger halves, and the
+   extracted core gives 60.3 dB at the fast corner (core_gain bench,
+   ``signoff sim signoff/sabrit_core.toml core_gain --corner fast``).
+
+MIM capacitors too close to other metal3
+   With 0.6 µm between neighbouring capacitors, Magic's capm.11 rule (1.34 µm from a capacitor
+   to metal3 that is not its own plate) failed 941 times against the next bottom plate and the
+   via pads above the row. The capacitor row now keeps 1.6 µm between its slots and below its
+   channel.
 
 Calibration path
 ----------------

@@ -14,8 +14,4 @@ XMpp outp inp h h sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=9
 XMnn outn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMnp
 XMpn outn inn h h sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as XMpp
 
-* Wire load to the filter banks
-Cwp outp vss 60f
-Cwn outn vss 60f
-
 .ends sabrit_stage3
