@@ -28,11 +28,11 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 
 | Block | File | What it holds |
 |---|---|---|
-| sabrit_core | ip/core/sabrit_core.spice | Amplifier, inverter common-mode networks, output common-mode loop, header bias |
+| sabrit_core | ip/core/sabrit_core.spice, drawn by layout/sabrit_core.tcl | Amplifier, inverter common-mode networks, output common-mode loop, header bias |
 | sabrit_gain_bank | ip/filter/sabrit_gain_bank.spice | R3 tap string of one side, codes 0 to 7 |
 | sabrit_r2 | ip/filter/sabrit_r2.spice | R2 of one side, four resistor units |
 | sabrit_c1_bank, sabrit_c2_bank | ip/filter/ | Geometric MIM banks, a fixed part and seven thermometer segments |
-| sabrit_replica | ip/cal/sabrit_replica.spice | Replica RC, charge and discharge switches, VDD/2 divider |
+| sabrit_replica | ip/cal/sabrit_replica.spice | Replica RC, charge and discharge switches, VDD/2 divider with a reservoir that copies the replica bank |
 | sabrit_comparator | ip/cal/sabrit_comparator.spice | StrongARM comparator with SR latch |
 | sabrit_top | ip/sabrit_top.spice | Analog top level with the gain decoder and switch drivers in kit standard cells |
 | sabrit_cal | rtl/sabrit_cal.sv | Successive-approximation search, thermometer decoder, power-down and clock gating |
@@ -53,7 +53,7 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 
 ## Getting started
 
-You need this machine kind's tools on the path: ngspice 45, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. `signoff` judges the benches against the locked limits, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in the pending list, `signoff/pending`.
+You need this machine kind's tools on the path: ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off command, with the SKY130 PDK under `$PDK_ROOT`. `signoff` judges the benches against the locked limits, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in the pending list, `signoff/pending`.
 
 Run the main job, the power-up calibration at the typical corner:
 
@@ -67,9 +67,9 @@ Run the tests and the whole sign-off:
 bash .ci/run
 ```
 
-`make check` runs the measurement tests and `signoff run` on each configuration in `signoff/`, and `make` alone builds the search logic for co-simulation.
+`make check` builds the core's layout, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the amplifier core into `build/layout/sabrit_core.gds`, and `make layout-png` renders it into `doc/sabrit_core_layout.png`.
 
-`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Two longer runs stay outside CI, and `doc/crossings.rst` records their results. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 22 minutes on three cores), and `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 60 minutes on three cores).
+`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute).
 
 ## Results
 
