@@ -2,12 +2,11 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
+from sabrit_bench import ROOT, fill, fixture, simulate
 from sabrit_measure import MeasureError, bandwidth_and_peaking, first_rise, read_wrdata, transfer
 
 # Tone plan: whole periods of 50 kHz in a 20 us window, dense around 1 MHz
@@ -22,10 +21,6 @@ SETTLE_AFTER_DONE = 4e-6
 STOP = 34e-6
 TARGET_MHZ = 1.0
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-
-
 def schroeder_phases(count):
     """Tone phases that keep the crest factor of the multitone low."""
     return [-math.pi * k * (k - 1) / count for k in range(count)]
@@ -39,32 +34,6 @@ def tone_sources():
     return "\n".join(lines)
 
 
-def fill(template, values):
-    with open(os.path.join(HERE, template)) as handle:
-        text = handle.read()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", value)
-    leftover = re.findall(r"@[A-Z]+@", text)
-    if leftover:
-        raise MeasureError(f"{template}: unfilled fields {leftover}")
-    return text
-
-
-def simulate(folder, name, text):
-    """Run one ngspice deck in the run folder; any error fails the bench."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    print(f"cal: running {name}", file=sys.stderr, flush=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    with open(os.path.join(folder, f"{name}.log")) as log:
-        text = log.read()
-    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
-        raise MeasureError(f"ngspice {name} failed; see {name}.log")
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     values = {
@@ -76,18 +45,17 @@ def main():
         "RELEASE": f"{RESET_RELEASE:g}",
         "STOP": f"{STOP:g}",
     }
-    with open(os.path.join(HERE, "sabrit_fixture.inc")) as handle:
-        values["FIXTURE"] = handle.read().replace("$ROOT", ROOT)
+    values["FIXTURE"] = fixture()
     if not os.path.exists(values["VVP"]):
         raise MeasureError(f"{values['VVP']} is not built; run make")
 
     # Before calibration: .ac at the reset code
-    simulate(folder, "before", fill("cal_before.sp", values))
+    simulate(folder, "before", fill("cal_before.sp", values), "cal")
     sweep = read_wrdata(os.path.join(folder, "before.dat"), ["frequency", "zt_ohm"])
     bw_before, _ = bandwidth_and_peaking(sweep["frequency"], sweep["zt_ohm"])
 
     # Power-up, search and multitone
-    simulate(folder, "tran", fill("cal_tran.sp", values))
+    simulate(folder, "tran", fill("cal_tran.sp", values), "cal")
     record = read_wrdata(os.path.join(folder, "tran.dat"),
                          ["time", "v(outp)", "v(outn)", "i(vsense)", "i(vdd)",
                           "v(cap2)", "v(cap1)", "v(cap0)", "v(cal_done)"])
