@@ -73,33 +73,47 @@ bash .ci/run
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone at commit c426f66 on 2026-12-23 (signoff 1.6c, verdict SIGNOFF OPEN, report `build/signoff/sabrit/report.json`). Every figure is a schematic figure: the blocks are transistors with junction areas and estimated wire loads, and nothing is drawn yet. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
+The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone at commit fe5eae5 on 2026-12-23, with signoff 1.6c. It took 4 min 57 s on 8 cores. The verdict of `signoff/sabrit.toml` is SIGNOFF OPEN (report `build/signoff/sabrit/report.json`), because the rows of the model, the logic bench, the reset test and the flow are not built and stand in `signoff/pending`. The verdict of `signoff/sabrit_core.toml` is SIGNOFF PASS (report `build/signoff/sabrit_core/report.json`).
+
+In every bench the amplifier core is its extracted layout (capacitance only). The filter banks, the replica, the comparator and the kit's standard cells are schematics with junction areas and estimated wire loads. Sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml` because those blocks have no layout. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
 | Transimpedance, gain code 4, untrimmed | 92 to 96 dBΩ | 92.97 dBΩ | fast | 92.97 to 94.90 | met |
-| Bandwidth after calibration | 0.88 to 1.12 MHz | 0.982 MHz | tt | 0.982 to 1.009 | met |
-| Peaking after calibration | ≤ 1 dB | 0.084 dB | fast | 0.069 to 0.084 | met |
-| Bandwidth error before calibration (printed) | none | | | −21.6% at slow, −1.8% at tt, +25.8% at fast | printed |
-| Bandwidth after calibration, 5 mismatch samples | 0.88 to 1.12 MHz | 1.014 MHz | slow, sample 2 | 1.008 to 1.014 | met |
-| Peaking after calibration, 5 mismatch samples | ≤ 1 dB | 0.073 dB | slow, sample 5 | 0.064 to 0.073 | met |
+| Bandwidth after calibration | 0.88 to 1.12 MHz | 0.981 MHz | tt | 0.981 to 1.008 | met |
+| Peaking after calibration | ≤ 1 dB | 0.099 dB | fast | 0.081 to 0.099 | met |
+| Bandwidth error before calibration (printed) | none | | | −21.7% to +25.7% (−1.9% at tt) | printed |
+| Bandwidth after calibration, 5 mismatch samples | 0.88 to 1.12 MHz | 1.011 MHz | slow, sample 5 | 1.005 to 1.011 | met |
+| Peaking after calibration, 5 mismatch samples | ≤ 1 dB | 0.102 dB | slow, sample 4 | 0.073 to 0.102 | met |
 | Whole circuit after calibration, typical | 92 to 96 dBΩ | 94.01 dBΩ | tt | 94.01 | met |
 | Whole circuit after calibration | 92 to 96 dBΩ | 92.97 dBΩ | fast | 92.97 to 94.90 | met |
-| Phase margin, every gain code, capacitor codes 0 and 7 | ≥ 50° | 72.9° | fast, gain 7, cap 7 | 72.9 to 84.2 | met |
-| Common-mode loop peak | ≤ −6 dB | −24.0 dB | fast, gain 7, cap 0 | −24.8 to −24.0 | met |
-| Start-up time | ≤ 20 µs | 1.02 µs | slow | 0.95 to 1.02 | met |
-| IMD3, slow corner | ≤ −60 dBc | −99.9 dBc | slow | −99.9 | met |
-| IMD3, typical (stretch) | ≤ −70 dBc | −86.3 dBc | tt | −86.3 | met |
-| Input-referred noise at 100 kHz, hot | ≤ 2 pA/√Hz | 1.057 pA/√Hz | fast | 1.057 | met |
-| Supply current after calibration | ≤ 3 mA | 1.703 mA | tt | 1.703 | met |
-| Gain step, smallest (project row) | ≥ 1.7 dB | 1.937 dB | tt | 1.937 | met |
+| Phase margin, every gain code, capacitor codes 0 and 7 | ≥ 50° | 66.1° | fast, gain 7, cap 7 | 66.1 to 80.7 | met |
+| Common-mode loop peak | ≤ −6 dB | −22.9 dB | fast, gain 7, cap 0 | −24.0 to −22.9 | met |
+| Start-up time | ≤ 20 µs | 0.93 µs | slow | 0.83 to 0.93 | met |
+| IMD3, slow corner | ≤ −60 dBc | −97.2 dBc | slow | −97.2 | met |
+| IMD3, typical (stretch) | ≤ −70 dBc | −88.0 dBc | tt | −88.0 | met |
+| Input-referred noise at 100 kHz, hot | ≤ 2 pA/√Hz | 1.071 pA/√Hz | fast | 1.071 | met |
+| Supply current after calibration | ≤ 3 mA | 1.682 mA | tt | 1.682 | met |
+| IMD3, every corner (project row) | ≤ −60 dBc | −70.5 dBc | fast | −97.2 to −70.5 | met |
+| Start-up time, 8 mismatch samples at slow and fast (project row) | ≤ 20 µs | 1.30 µs | slow, sample 2 | 0.82 to 1.30 | met |
+| Gain step, smallest (project row) | ≥ 1.7 dB | 1.937 dB | tt | 1.937 to 1.938 | met |
 | Gain step, largest (project row) | ≤ 2.3 dB | 2.054 dB | fast | 2.053 to 2.054 | met |
+| Comparator offset, mean ± 3σ of 30 samples (project row) | ±5 mV | −2.86 mV | slow | −2.86 to +2.73 | met |
+| Comparator decision time, 2.8 mV input (project row) | ≤ 90 ns | 3.51 ns | slow | 3.51 | met |
+| Divider ratio error, mean ± 3σ of 30 samples (project row) | ±0.5% of VDD | +0.173% | slow | −0.118 to +0.173 | met |
+| Calibrated code (printed) | none | | | 0 at slow, 3 at tt, 6 at fast, 0 in all 5 samples at slow | printed |
+| Core open-loop gain with its loads, `signoff/sabrit_core.toml` (project row) | ≥ 60 dB | 60.99 dB | fast | 60.99 to 67.90 | met |
+| Core DRC (KLayout and Magic) and LVS, area 49,957 µm² | 0 errors, match | | | | met |
 | Model against the circuit | ≤ 10% | | | | not built |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | | | | not built |
 
-The same run planted two faults in a copy of the project, and both were caught. Exchanging the switches of gain codes 6 and 7 fails the smallest gain step, and opening the bias mirror fails the transimpedance row.
+The same run planted three faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 fails the smallest gain step. Opening the bias mirror in the schematic, which the layout script then draws too, fails the transimpedance row at 106 dBΩ. Typing outp for outn in the list of the layout's right-hand trunks leaves outp open, and LVS of the core fails.
 
-The rows that the specification holds on the extracted amplifier (phase margin, IMD3 and the model's agreement) stay open until the core is drawn, and so does everything listed in `signoff/pending`.
+Three records are made outside CI. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives, with the extracted core. `make mismatch` (doc/crossings.rst) gives 1.005 to 1.011 MHz at slow and 0.985 to 0.992 MHz at fast over 30 samples each, with no code changed by mismatch. `make imd3-sweep` (doc/imd3_sweep.rst) gives −110.3, −97.2 and −78.0 dBc at half, once and twice the specification's amplitude at slow.
+
+![Layout of the amplifier core](doc/sabrit_core_layout.png)
+
+The core is mirrored about a vertical axis, with the p side on the left. From the top, the rows hold the header bias with the reference at the centre, stage 1 and network 1 in a mirrored array with dummies, stage 2 with network 2, stage 3 with the common-mode sinks, the common-mode control, the resistors with their dummies, and the capacitors in mirrored pairs.
 
 ## Probes in the core
 
@@ -113,20 +127,12 @@ The stability and start-up benches are command benches. Each reads sabrit_core f
 
 Stage 1, network 1 and the Miller capacitors stay on n1p and n1n, and the sense resistors and capacitors stay on sense. Each role states how many devices the schematic holds. Because extraction may split or merge fingers, the netlist under test must hold the schematic's total width and lengths in each role rather than its count. A probe that finds no device, another width, or a device on an unexpected net fails the run. You can run the step alone, for example `python3 benches/sabrit_probe.py NETLIST OUTPUT --probe stage1 --probe sense`.
 
-The rewritten stability bench gives the same figures as the earlier deck, which built its loops from the core's parts, at all 16 pairs of gain and capacitor codes at tt, slow and fast (`signoff sim -j 2 signoff/sabrit.toml stability --corner CORNER`, schematic, commit e09b8fc against 2bd8ee5).
-
-The start-up windows and the reason for each are kept in `benches/startup.py`, and the header targets come from the widths of the schematic's mirror. `signoff sim -j 2 signoff/sabrit.toml startup --samples 8` (schematic, commit d70ebc2) gave these figures:
-
-| Row | Limit | Worst | Range | Status |
-|---|---|---|---|---|
-| Start-up time, tt, slow and fast | ≤ 20 µs | 0.926 µs at slow | 0.834 to 0.926 µs | met |
-| Start-up time, 8 mismatch samples at slow and at fast (project row) | ≤ 20 µs | 1.198 µs at slow, sample 5 | 0.81 to 1.198 µs | met |
-
-Over those 16 samples the outputs ended between 0.526 and 0.620 V of common mode and within 7.1 mV of each other, and the header currents between −10.2% (slow) and +13.1% (fast) of their targets.
+On the schematic core, the rewritten stability bench gives the same figures as the earlier deck, which built its loops from the core's parts, at all 16 pairs of gain and capacitor codes at tt, slow and fast. The start-up windows and the reason for each are kept in `benches/startup.py`, and the header targets come from the widths of the schematic's mirror.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the review of the plan and the test that covers each finding.
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
+- `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow corner.
 - `signoff/pending` lists every row that is not met yet and every part that is not built.
