@@ -73,6 +73,12 @@ Open-loop gain lost to narrow fingers
    extracted core gives 60.3 dB at the fast corner (core_gain bench,
    ``signoff sim signoff/sabrit_core.toml core_gain --corner fast``).
 
+Narrow output PMOS fingers
+   The narrower output PMOS (48/0.35 µm) was first drawn in 16 fingers of 3 µm, and the extracted
+   core gave 60.04 dB of open-loop gain at the fast corner against the 60 dB budget. It is now drawn
+   in 6 fingers of 8 µm, and the extracted core gives 60.99 dB there, as the schematic does
+   (``signoff sim signoff/sabrit_core.toml core_gain --corner fast``).
+
 MIM capacitors too close to other metal3
    With 0.6 µm between neighbouring capacitors, Magic's capm.11 rule (1.34 µm from a capacitor
    to metal3 that is not its own plate) failed 941 times against the next bottom plate and the
