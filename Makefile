@@ -9,18 +9,26 @@ PDK_ROOT ?= /opt/pdk
 BUILD := build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/sabrit_cal.sv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MODEL ?= model/sabrit_model.sv
+
+# Logic sources, with the kit's views of the clock gate
+# The defines header must come before the kit's Verilog.
+RTL := rtl/sabrit_kit_defines.svh $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+	rtl/sabrit_reset_sync.sv rtl/sabrit_cal.sv
 CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch
+.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch \
+	sources
 
 all: $(BUILD)/sabrit_cal.vvp
 
 # Search logic for d_cosim
+# The kit's library holds every cell, so the root is named.
 $(BUILD)/sabrit_cal.vvp: $(RTL)
 	mkdir -p $(BUILD)
-	$(IVERILOG) -g2012 -o $@ $(RTL)
+	$(IVERILOG) -g2012 -s sabrit_cal -o $@ $(RTL)
 
 # Filter bank netlists from their generator
 banks:
@@ -91,6 +99,11 @@ mismatch: all layout
 			--out $$out/cal > $$out/cal.log 2>&1; \
 	done; true
 	$(PYTHON) tools/record_runs.py mismatch doc/crossings.rst $(addprefix $(BUILD)/mismatch/,$(MISMATCH_CORNERS))
+
+# Logic sources for the Icarus benches, one a line
+sources:
+	@for file in $(RTL); do echo "rtl $$file"; done
+	@echo "model $(MODEL)"
 
 pending:
 	@cat signoff/pending

@@ -31,7 +31,8 @@ Rgain0 gain0 0 1k
 Vclk clk_s 0 pulse(0 {vdd} 1.2u 1n 1n 49n 100n)
 Rclk clk_s clk 50
 
-* Reset released between clock edges
+* Reset released on a rising clock edge
+* The reset synchroniser of the logic takes the release at this edge or the next.
 Vrst rst_s 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@ + 1n} {vdd})
 Rrst rst_s rst_n 50
 

@@ -30,15 +30,26 @@ module sabrit_cal #(
   logic [1:0] trial_bit;
   logic [3:0] count;
   logic [2:0] next_cap;
-  logic       enable_latched;
+  logic       search_rst_n;
+  logic       clock_enable;
   logic       gated_clk;
 
-  // Gate the clock once the code is held
-  // The enable is captured while clk is low, so gated_clk cannot be cut short or glitch.
-  always_latch
-    if (!clk) enable_latched = !cal_done;
+  // Synchronise the reset release
+  // The synchroniser runs on the free clock, so a reset after cal_done restarts the search.
+  sabrit_reset_sync reset_sync (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .sync_rst_n(search_rst_n)
+  );
 
-  assign gated_clk = clk & enable_latched;
+  // Gate the clock once the code is held
+  assign clock_enable = !cal_done;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .GCLK(gated_clk),
+      .GATE(clock_enable),
+      .CLK (clk)
+  );
 
   // Resolve the trial bit, then set the next one
   // cmp high means the replica reached half supply too early, so the trial bit is kept.
@@ -49,8 +60,8 @@ module sabrit_cal #(
   end
 
   // Step through discharge, charge, hold and strobe for each bit
-  always_ff @(posedge gated_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge gated_clk or negedge search_rst_n)
+    if (!search_rst_n) begin
       state     <= START;
       trial_bit <= 2'd2;
       count     <= '0;
