@@ -20,7 +20,7 @@ CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch \
-	sources
+	sources flow
 
 all: $(BUILD)/sabrit_cal.vvp
 
@@ -104,6 +104,10 @@ mismatch: all layout
 sources:
 	@for file in $(RTL); do echo "rtl $$file"; done
 	@echo "model $(MODEL)"
+
+# Search logic through the stock OpenROAD flow into build/flow
+flow:
+	flow/run_flow.sh
 
 pending:
 	@cat signoff/pending
