@@ -1,0 +1,1 @@
+create_clock -name clk -period 100.0000 [get_ports {clk}]
