@@ -35,7 +35,7 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 | sabrit_replica | ip/cal/sabrit_replica.spice | Replica RC, charge and discharge switches, VDD/2 divider with a reservoir that copies the replica bank |
 | sabrit_comparator | ip/cal/sabrit_comparator.spice | StrongARM comparator with SR latch |
 | sabrit_top | ip/sabrit_top.spice | Analog top level with the gain decoder and switch drivers in kit standard cells |
-| sabrit_cal | rtl/sabrit_cal.sv | Successive-approximation search, thermometer decoder, power-down and clock gating |
+| sabrit_cal | rtl/sabrit_cal.sv, rtl/sabrit_reset_sync.sv | Successive-approximation search, reset synchroniser, thermometer decoder, power-down and clock gating |
 
 ## Ports
 
@@ -53,7 +53,7 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 
 ## Getting started
 
-You need this machine kind's tools on the path: ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off command, with the SKY130 PDK under `$PDK_ROOT`. `signoff` judges the benches against the locked limits, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in the pending list, `signoff/pending`.
+You need this machine kind's tools on the path: ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and `signoff`, the project's sign-off command, with the SKY130 PDK under `$PDK_ROOT`. `signoff` judges the benches against the locked limits, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in the pending list, `signoff/pending`.
 
 Run the main job, the power-up calibration at the typical corner:
 
@@ -128,6 +128,41 @@ The stability and start-up benches are command benches. Each reads sabrit_core f
 Stage 1, network 1 and the Miller capacitors stay on n1p and n1n, and the sense resistors and capacitors stay on sense. Each role states how many devices the schematic holds. Because extraction may split or merge fingers, the netlist under test must hold the schematic's total width and lengths in each role rather than its count. A probe that finds no device, another width, or a device on an unexpected net fails the run. You can run the step alone, for example `python3 benches/sabrit_probe.py NETLIST OUTPUT --probe stage1 --probe sense`.
 
 On the schematic core, the rewritten stability bench gives the same figures as the earlier deck, which built its loops from the core's parts, at all 16 pairs of gain and capacitor codes at tt, slow and fast. The start-up windows and the reason for each are kept in `benches/startup.py`, and the header targets come from the widths of the schematic's mirror.
+
+## Search logic and its flow
+
+sabrit_cal runs the 3-bit search with the most significant bit first. Each trial discharges the replica, charges it for 8 clock cycles, holds it for one cycle and strobes the comparator. After the third bit the code is held, cal_done is asserted, the replica, divider and comparator are powered down, and the logic's clock is stopped by the kit's clock gate (sky130_fd_sc_hd__dlclkp_1). The reset is asserted at once and released through a two-stage synchroniser on the free clock, so the search starts on a clean edge even when rst_n rises next to one, and a reset after cal_done starts a new search. cal_done rises on the 39th rising clock edge after a release between edges.
+
+| File | What it holds |
+|---|---|
+| rtl/sabrit_cal.sv | Search, thermometer decoder, power-down and clock gate |
+| rtl/sabrit_reset_sync.sv | Reset synchroniser |
+| rtl/sabrit_kit_defines.svh | Defines that select the functional views of the kit's cells in Icarus |
+
+Icarus and d_cosim take the clock gate's Verilog from the kit under `$PDK_ROOT`. The variable RTL of the Makefile lists the defines, the kit's Verilog and the two modules in the order that Icarus needs, and `make sources` prints that list with the model. The model is read from `model/sabrit_model.sv`, and you can point the benches at another copy with `MODEL=PATH`.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| logic | Runs the search against the model with the replica's time constant inside every code, 0.5% to each side of every decision threshold and far outside the range, resets in the middle of a search, and releases the reset next to a clock edge. It checks the held code, cal_done, the thermometer lines, the power-down, the stopped clock, the charge time and the cycle count, and names every failed check. | checks, failures |
+| reset | Starts with every input unknown, asserts rst_n while the clock is still unknown, starts the clock and releases rst_n. From 1 ps after the assertion it samples every output bit at each change and every nanosecond, and counts the bits that were ever X or Z. | samples, unknown_outputs |
+| flow | Runs `make flow` and reads the flow's reports after routing. | setup_slack_ns, hold_slack_ns (the worse of the two corners, and each corner alone), route_violations, cell_count, cell_area_um2 |
+
+`make flow` runs `flow/run_flow.sh`, which calls the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` with `flow/config.mk` on two threads and writes everything under `build/flow`. Synthesis reads the RTL with read_slang. The constraints in `flow/constraint.sdc` set the 10 MHz clock, the drivers and loads of the analog top level, 90 ns for the comparator's decision after the strobe (the limit of its decision-time row), 10 ns for the outputs, and a 5% derate, early and late, on cells and wires. rst_n is bounded to 10 ns without a hold check, because its release passes the synchroniser. Timing is repaired and judged at two corners. The kit has no Liberty at the ends of the specification's range, so the flow takes the nearest views outside it, ss at 1.60 V and ff at 1.95 V, both at −40 °C. At 1.60 V the cold view is the slower one, and at 1.95 V the cold view gave the routed block less hold slack than the view at 100 °C.
+
+The figures below come from `signoff sim signoff/sabrit.toml BENCH --corner tt --samples 0` at commit 22657d3, with the model of commit c428b1b. The logic and reset figures are from RTL simulation, and the flow figures are from the routed layout with the flow's own extraction.
+
+| Figure | Value |
+|---|---|
+| Logic bench | 369 checks, 0 failures |
+| Reset test | 0 unknown outputs in 6549 samples |
+| Setup slack, slow and fast | 9.510 ns and 9.600 ns |
+| Hold slack, slow and fast | 0.212 ns and 0.103 ns |
+| Routing violations | 0 |
+| Cells, with 31 tap cells | 151, 1505 µm² |
+
+In the cal bench at tt, with the logic in d_cosim, the extracted core and the other blocks as schematics, cal_done rose at 5.803 µs and the held code was 3. rst_n rises on a rising clock edge at 2.0 µs in that bench, and the synchroniser took the release on that edge, so cal_done came on the 39th edge counted from it.
+
+The planted fault long_charge ends the charge count one cycle late. On a copy with it, the logic bench gave 104 failures in 369 checks.
 
 ## Documents
 
