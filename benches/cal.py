@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from sabrit_bench import ROOT, fill, fixture, simulate
-from sabrit_measure import MeasureError, bandwidth_and_peaking, first_rise, read_wrdata, transfer
+from sabrit_measure import (MeasureError, bandwidth_and_peaking, first_rise, read_wrdata, transfer,
+                            write_columns)
 
 # Tone plan: whole periods of 50 kHz in a 20 us window, dense around 1 MHz
 TONES = [50e3, 100e3, 200e3, 300e3, 400e3, 500e3, 550e3, 600e3, 650e3, 700e3, 750e3, 800e3,
@@ -69,6 +70,10 @@ def main():
     response = transfer(time, record["v(outp)"] - record["v(outn)"], record["i(vsense)"],
                         TONES, start, WINDOW)
     bandwidth, peaking = bandwidth_and_peaking(TONES, np.abs(response))
+
+    # Keep the tone response for the datasheet
+    write_columns(os.path.join(folder, "after.dat"), {"frequency": TONES, "zt_ohm": np.abs(response)})
+
     inside = (time >= start) & (time <= start + WINDOW)
     supply = -np.mean(record["i(vdd)"][inside])
     bits = [record[f"v(cap{bit})"][inside][-1] > vdd / 2 for bit in (2, 1, 0)]

@@ -55,7 +55,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(outp) v(outn) i(vsense) i(vdd) v(cap2) v(cap1) v(cap0) v(cal_done)
++ v(xdut.vrep) v(xdut.vhalf) v(cmp_clk) v(cmp_logic)
 tran 5n @STOP@ 0 5n
+
+* Keep the search waveforms at the simulator's own steps
+wrdata search.dat v(xdut.vrep) v(xdut.vhalf) v(cmp_clk) v(cmp_logic) v(cap2) v(cap1) v(cap0)
++ v(cal_done)
+
+* Resample the response on a uniform grid
 linearize v(outp) v(outn) i(vsense) i(vdd) v(cap2) v(cap1) v(cap0) v(cal_done)
 wrdata tran.dat v(outp) v(outn) i(vsense) i(vdd) v(cap2) v(cap1) v(cap0) v(cal_done)
 .endc

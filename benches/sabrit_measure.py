@@ -50,6 +50,16 @@ def read_wrdata(path, columns, min_samples=2):
     return record
 
 
+def write_columns(path, columns):
+    """Write equal-length columns under a header line, in the layout that read_wrdata reads."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
 def uniform(time, value, start, stop, points):
     """Resample a waveform on a uniform grid over [start, stop)."""
     slack = 1e-6 * (stop - start)

@@ -11,7 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 from sabrit_measure import (MeasureError, bandwidth_and_peaking, imd3_dbc, read_wrdata,  # noqa: E402
-                            first_rise, settle_time, tone_phasors, transfer)
+                            first_rise, settle_time, tone_phasors, transfer, write_columns)
 from zt_post import gain_steps  # noqa: E402
 from noise_post import worst_noise  # noqa: E402
 from stability_post import crossings, middlebrook, return_ratio, worst_margin  # noqa: E402
@@ -200,6 +200,14 @@ def test_gain_steps_need_two_codes():
 def test_bad_records_fail(name):
     with pytest.raises(MeasureError):
         read_wrdata(os.path.join(CASES, name), ["time", "v(outp)", "v(outn)"])
+
+
+def test_written_columns_read_back(tmp_path):
+    path = str(tmp_path / "after.dat")
+    write_columns(path, {"frequency": [50e3, 100e3, 200e3], "zt_ohm": [5.02e4, 5.03e4, 4.9e4]})
+    record = read_wrdata(path, ["frequency", "zt_ohm"])
+    assert list(record["frequency"]) == [50e3, 100e3, 200e3]
+    assert list(record["zt_ohm"]) == pytest.approx([5.02e4, 5.03e4, 4.9e4], rel=1e-9)
 
 
 # Events
