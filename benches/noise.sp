@@ -15,12 +15,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* Nominal and largest capacitor codes
+* Nominal and largest capacitor codes, the point and the spectrum
 foreach code 3 7
   alterparam cap_code = $code
   reset
   noise v(outp, outn) Iph lin 1 100k 100k
   wrdata noise_code$code inoise_spectrum
+  noise v(outp, outn) Iph dec 20 1k 10Meg
+  setplot previous
+  wrdata noise_spectrum{$code}.dat inoise_spectrum
   destroy all
 end
 .endc
