@@ -41,11 +41,16 @@ def return_ratio(voltage_record, current_record, sides):
     return frequency, middlebrook(voltage_ratio, current_ratio)
 
 
+def loop_phase(loop):
+    """Unwrapped phase in degrees, its first point placed within +-180."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return phase - 360 * math.floor((phase[0] + 180) / 360)
+
+
 def crossings(frequency, loop):
     """Unity-gain frequency and phase margin at every falling 0 dB crossing."""
     gain_db = 20 * np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360 * math.floor((phase[0] + 180) / 360)
+    phase = loop_phase(loop)
     result = []
     for k in range(1, len(frequency)):
         if gain_db[k - 1] >= 0 > gain_db[k]:
@@ -55,6 +60,13 @@ def crossings(frequency, loop):
             margin = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
             result.append((10 ** log_f, margin))
     return result
+
+
+def worst_crossing(points):
+    """Crossing with the least phase margin; None if the loop never crosses 0 dB."""
+    if not points:
+        return None
+    return min(points, key=lambda point: point[1])
 
 
 def worst_margin(found):
@@ -67,21 +79,25 @@ def worst_margin(found):
     return min(margins)
 
 
+def read_loop(folder, name):
+    """Frequency and loop gain of one probe from its two records in a run folder."""
+    voltage, current, sides = PROBES[name]
+    voltage_record = read_wrdata(os.path.join(folder, f"{voltage}.dat"),
+                                 ["frequency", "returned_re", "returned_im",
+                                  "injected_re", "injected_im"])
+    current_record = read_wrdata(os.path.join(folder, f"{current}.dat"),
+                                 ["frequency", "into_probe_re", "into_probe_im"])
+    return return_ratio(voltage_record, current_record, sides)
+
+
 def main(folder):
-    loops = {}
-    for name, (voltage, current, sides) in PROBES.items():
-        voltage_record = read_wrdata(os.path.join(folder, f"{voltage}.dat"),
-                                     ["frequency", "returned_re", "returned_im",
-                                      "injected_re", "injected_im"])
-        current_record = read_wrdata(os.path.join(folder, f"{current}.dat"),
-                                     ["frequency", "into_probe_re", "into_probe_im"])
-        loops[name] = return_ratio(voltage_record, current_record, sides)
+    loops = {name: read_loop(folder, name) for name in PROBES}
 
     found = {name: crossings(*loops[name]) for name in MARGIN_LOOPS}
     for name, points in found.items():
         print(f"{name}_crossings = {len(points)}")
         if points:
-            ugf, margin = min(points, key=lambda point: point[1])
+            ugf, margin = worst_crossing(points)
             print(f"{name}_ugf_mhz = {ugf / 1e6:.2f}")
             print(f"{name}_margin_deg = {margin:.2f}")
 

@@ -14,7 +14,8 @@ from sabrit_measure import (MeasureError, bandwidth_and_peaking, imd3_dbc, read_
                             first_rise, settle_time, tone_phasors, transfer, write_columns)
 from zt_post import gain_steps  # noqa: E402
 from noise_post import worst_noise  # noqa: E402
-from stability_post import crossings, middlebrook, return_ratio, worst_margin  # noqa: E402
+from stability_post import (crossings, loop_phase, middlebrook, read_loop,  # noqa: E402
+                            return_ratio, worst_crossing, worst_margin)
 import cal  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -287,6 +288,11 @@ def test_middlebrook_recovers_loop_gain():
         assert middlebrook(voltage_ratio, current_ratio) == pytest.approx(loop)
 
 
+def test_loop_without_its_records_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_loop(str(tmp_path), "dm")
+
+
 def test_return_ratio_needs_matching_frequencies():
     voltage = {"frequency": np.array([1e3, 2e3]), "returned_re": np.ones(2), "returned_im": np.zeros(2),
                "injected_re": np.ones(2), "injected_im": np.zeros(2)}
@@ -303,6 +309,30 @@ def test_worst_margin_in_both_orders(first, second):
 
 def test_worst_margin_needs_every_loop_to_cross():
     assert worst_margin({"dm": [(50e6, 70.0)], "ocm": []}) is None
+
+
+def test_loop_phase_of_two_poles():
+    frequency = np.geomspace(1e2, 1e10, 801)
+    phase = loop_phase(two_pole_loop(frequency, 1000.0, 1e4, 1e6))
+    assert phase[0] == pytest.approx(-0.57, abs=0.05)
+    assert phase[np.argmin(abs(frequency - 1e4))] == pytest.approx(-45.6, abs=0.2)
+    assert phase[-1] == pytest.approx(-180, abs=0.1)
+
+
+def test_loop_phase_of_an_inverted_loop():
+    frequency = np.geomspace(1e2, 1e10, 801)
+    phase = loop_phase(two_pole_loop(frequency, -1000.0, 1e4, 1e6))
+    assert phase[0] == pytest.approx(179.43, abs=0.05)
+    assert phase[-1] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("points", [[(40e6, 74.7), (90e6, 55.0)], [(90e6, 55.0), (40e6, 74.7)]])
+def test_worst_crossing_in_both_orders(points):
+    assert worst_crossing(points) == (90e6, 55.0)
+
+
+def test_no_crossing_gives_none():
+    assert worst_crossing([]) is None
 
 
 # Noise
