@@ -55,3 +55,18 @@ def simulate(folder, name, text, bench):
         text = log.read()
     if result.returncode != 0 or "Error" in text or "error:" in text.lower():
         raise MeasureError(f"ngspice {name} failed; see {name}.log")
+
+
+def core_netlist(folder):
+    """Netlist of the core in a run folder: its extraction from the layout, or the schematic."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if "* sabrit_core, extracted by Magic" in text:
+        return "extracted layout"
+    if ".subckt sabrit_core " in text:
+        return "schematic"
+    raise MeasureError(f"{path} holds no sabrit_core")

@@ -1,9 +1,17 @@
 """IMD3 against tone amplitude at the slow corner"""
 
+import argparse
+import csv
 import os
 import re
 import subprocess
 import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from sabrit_bench import core_netlist  # noqa: E402
+from sabrit_measure import MeasureError  # noqa: E402
 
 SCALES = [0.5, 0.71, 1.0, 1.41, 2.0]
 OUT = "build/imd3_sweep"
@@ -11,10 +19,10 @@ DOC = "doc/imd3_sweep.rst"
 FIGURES = ["tone_low_vpp", "tone_high_vpp", "outp_min_v", "outp_max_v", "imd3_dbc"]
 
 
-def run_sweep():
-    command = ["signoff", "sim", "signoff/sabrit.toml", "imd3", "--corner", "slow",
+def run_sweep(out):
+    command = ["signoff", "sim", "signoff/sabrit.toml", "imd3", "--corner", "slow", "-j", "2",
                "--at", "amplitude_scale=" + ",".join(f"{scale:g}" for scale in SCALES),
-               "--out", OUT]
+               "--out", out]
     print("imd3_sweep: " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, check=False)
     sys.stdout.write(result.stdout)
@@ -39,22 +47,27 @@ def parse(text):
     return runs
 
 
-def netlist_kind():
-    """Netlist of the core in every run: its extraction from the layout, or the schematic."""
-    kinds = set()
-    runs = os.path.join(OUT, "spec", "imd3")
-    for folder in sorted(os.listdir(runs)):
-        with open(os.path.join(runs, folder, "cells.spice")) as handle:
-            text = handle.read()
-        if "* sabrit_core, extracted by Magic" in text:
-            kinds.add("extracted layout")
-        elif ".subckt sabrit_core " in text:
-            kinds.add("schematic")
-        else:
-            raise SystemExit(f"imd3_sweep: no sabrit_core in the cells of {folder}")
+def netlist_kind(out):
+    """Netlist of the core in every run of the sweep, which must be one kind."""
+    runs = os.path.join(out, "spec", "imd3")
+    try:
+        kinds = {core_netlist(os.path.join(runs, folder)) for folder in sorted(os.listdir(runs))}
+    except MeasureError as error:
+        raise SystemExit(f"imd3_sweep: {error}") from error
     if len(kinds) != 1:
         raise SystemExit(f"imd3_sweep: mixed netlists {sorted(kinds)}")
     return kinds.pop()
+
+
+def write_table(out, runs, kind):
+    """Figures of every scale as CSV in the output folder, for the datasheet."""
+    path = os.path.join(out, "sweep.csv")
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["scale"] + FIGURES + ["core"])
+        for scale in SCALES:
+            writer.writerow([f"{scale:g}"] + [f"{runs[scale][name]:g}" for name in FIGURES] + [kind])
+    print(f"imd3_sweep: wrote {path}")
 
 
 def source_commit():
@@ -104,8 +117,17 @@ def write_doc(command, runs, kind):
 
 
 def main():
-    command, text = run_sweep()
-    write_doc(command, parse(text), netlist_kind())
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=OUT, help="folder of the runs and of sweep.csv")
+    parser.add_argument("--no-record", action="store_true", help=f"leave {DOC} as it is")
+    options = parser.parse_args()
+
+    command, text = run_sweep(options.out)
+    runs = parse(text)
+    kind = netlist_kind(options.out)
+    write_table(options.out, runs, kind)
+    if not options.no_record:
+        write_doc(command, runs, kind)
 
 
 if __name__ == "__main__":
