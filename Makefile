@@ -13,7 +13,8 @@ RTL := rtl/sabrit_cal.sv
 CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch
+.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch \
+	datasheet
 
 all: $(BUILD)/sabrit_cal.vvp
 
@@ -91,6 +92,23 @@ mismatch: all layout
 			--out $$out/cal > $$out/cal.log 2>&1; \
 	done; true
 	$(PYTHON) tools/record_runs.py mismatch doc/crossings.rst $(addprefix $(BUILD)/mismatch/,$(MISMATCH_CORNERS))
+
+# Datasheet plots from their runs at the corners that each plot names
+# The runs go to build/datasheet and the plots to doc/datasheet_*.png.
+DATASHEET_CONFIG := datasheet/sabrit_datasheet.toml
+DATASHEET_RUNS := $(BUILD)/datasheet
+datasheet: all layout layout-png
+	@echo "datasheet: calibration and responses at tt, slow and fast"
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) cal datasheet_ac --corner tt,slow,fast --samples 0 -j 2 \
+		--out $(DATASHEET_RUNS)/responses
+	@echo "datasheet: loop gain at tt, gain code 4 and capacitor code 3"
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) stability --corner tt --at gain_code=4 --at cap_code=3 -j 2 \
+		--out $(DATASHEET_RUNS)/stability
+	@echo "datasheet: noise spectrum at fast"
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) noise --corner fast --samples 0 -j 2 --out $(DATASHEET_RUNS)/noise
+	@echo "datasheet: IMD3 against amplitude at slow"
+	$(PYTHON) tools/imd3_sweep.py --out $(DATASHEET_RUNS)/imd3 --no-record
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) doc
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,6 @@
+* slow
+.param MC_MM_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
+.option seed=1
+.temp -20
+.param vdd=1.71

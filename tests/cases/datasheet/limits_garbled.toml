@@ -1,0 +1,3 @@
+[[spec]
+name = "input_noise"
+max = 2.0

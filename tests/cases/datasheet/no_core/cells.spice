@@ -1,0 +1,3 @@
+* The cells of bench divider
+.subckt sabrit_replica vrep vhalf
+.ends
