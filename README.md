@@ -71,6 +71,8 @@ bash .ci/run
 
 `make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute).
 
+`make datasheet` draws the datasheet's plots, `doc/datasheet_*.png`, and also stays outside CI. It runs the calibration and the responses at every gain and capacitor code (`datasheet/sabrit_datasheet.toml`) at the three corners, the loop gain at the typical corner, the noise spectrum at the fast corner and the IMD3 sweep, two runs at a time, into `build/datasheet/`. Then `tools/datasheet_plots.py` draws the plots from those runs alone and stops with an error when a run or a record is missing or garbled. Each plot names its corner, its run folder and which blocks are extracted. The whole target took 7 minutes 40 seconds on two cores of a shared machine.
+
 ## Results
 
 The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone at commit fe5eae5 on 2026-12-23, with signoff 1.6c. It took 4 min 57 s on 8 cores. The verdict of `signoff/sabrit.toml` is SIGNOFF OPEN (report `build/signoff/sabrit/report.json`), because the rows of the model, the logic bench, the reset test and the flow are not built and stand in `signoff/pending`. The verdict of `signoff/sabrit_core.toml` is SIGNOFF PASS (report `build/signoff/sabrit_core/report.json`).
@@ -135,4 +137,5 @@ On the schematic core, the rewritten stability bench gives the same figures as t
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
 - `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow corner.
+- `doc/datasheet_*.png` are the datasheet's plots, drawn by `make datasheet`.
 - `signoff/pending` lists every row that is not met yet and every part that is not built.
