@@ -1,0 +1,314 @@
+// SABRIT real-number model
+`timescale 1ns / 1ps
+
+module sabrit_model (
+    input  logic [2:0] gain,
+    input  logic [6:0] cap_t,
+    input  logic       rep_chg,
+    input  logic       rep_dis,
+    input  logic       cmp_clk,
+    input  logic       cal_pd,
+    output logic       cmp
+);
+
+  localparam real PI = 3.141592653589793;
+
+  // Circuit constants
+  localparam real R2_UNITS = 1.0;  // two strings of two units in parallel
+  localparam real REPLICA_UNITS = 56.0;  // charge string
+  localparam real CMP_DELAY_NS = 3.0;  // strobe to decision
+  localparam real VREP_STEP_NS = 5.0;  // waveform update while charging
+
+  // Supply
+  real vdd = 1.8;  // V
+
+  // Resistors
+  real r_unit_ohm = 2500.0;  // res_high_po unit, w 1.41 l 9.65
+  real r3_switch_fraction = 0.004;  // tap switch on-resistance over R3
+
+  // Capacitor banks in MIM units
+  real c_unit_f = 0.206e-12;  // MIM unit, 10 um x 10 um, F
+  real c1_fixed_units = 70.0;  // differential, x+ to x-
+  real c1_segment_units[7] = '{8.0, 8.0, 10.0, 10.0, 11.0, 12.0, 13.0};
+  real c2_fixed_units = 31.0;  // g to out, each side
+  real c2_segment_units[7] = '{3.0, 3.0, 3.0, 3.0, 4.0, 4.0, 4.0};
+  real c_photodiode_f = 5.0e-12;  // across inp and inn, F
+  real c_wire_x_f = 60.0e-15;  // x to ground, each side, F
+
+  // Amplifier with its loads
+  real amp_dc_gain = 1500.0;  // differential, V/V
+  real amp_ugf_hz = 45.0e6;  // unity-gain frequency, Hz
+
+  // Replica time constant at each code
+  real replica_fitted_tau_s[8] = '{
+      0.877e-6, 0.951e-6, 1.031e-6, 1.118e-6, 1.213e-6, 1.316e-6, 1.426e-6, 1.547e-6
+  };
+
+  // Half-supply divider
+  real divider_ratio = 0.5;  // vhalf over vdd, fitted at the corner
+
+  // Supply currents
+  real idd_core_a = 1.65e-3;  // amplifier and bias, A
+  real idd_divider_a = 45.0e-6;  // divider while calibrating, A
+  real idd_comparator_a = 2.0e-6;  // comparator, mean over a trial, A
+
+  // Calibration errors, set by a bench
+  real replica_scale = 1.0;  // multiplies the replica's time constant
+  real cmp_offset_v = 0.0;  // comparator offset, V
+  real divider_error = 0.0;  // divider ratio error, fraction of VDD
+  real replica_error = 0.0;  // replica capacitance against the filter's, relative
+
+  // Replica state
+  real vrep = 0.0;  // V
+  real vrep_start = 0.0;
+  real time_start_ns = 0.0;
+  real tau_now_s = 1.0e-6;
+  bit  charging = 0;
+
+  // Read fitted parameters
+  // Every line is "name value"; anything else stops the run, so a bench never
+  // goes on with a half-read fit.
+  task automatic load(input string path);
+    int    handle;
+    int    fields;
+    int    number;
+    int    count;
+    string line;
+    string name;
+    string extra;
+    real   value;
+
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "sabrit_model: cannot open %s", path);
+    number = 0;
+    count  = 0;
+    while ($fgets(line, handle) > 0) begin
+      number++;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin
+          line = line.substr(0, i - 1);
+          break;
+        end
+      if (blank(line)) continue;
+
+      fields = $sscanf(line, "%s %f %s", name, value, extra);
+      if (fields != 2) $fatal(1, "sabrit_model: %s:%0d: not a name and a value", path, number);
+      if (!set_parameter(name, value))
+        $fatal(1, "sabrit_model: %s:%0d: unknown parameter %s", path, number, name);
+      count++;
+    end
+    $fclose(handle);
+    $display("sabrit_model: read %0d parameters from %s", count, path);
+  endtask
+
+  function automatic bit blank(input string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return 0;
+    return 1;
+  endfunction
+
+  function automatic bit set_parameter(input string name, input real value);
+    case (name)
+      "vdd": vdd = value;
+      "r_unit_ohm": r_unit_ohm = value;
+      "r3_switch_fraction": r3_switch_fraction = value;
+      "c_unit_f": c_unit_f = value;
+      "c1_fixed_units": c1_fixed_units = value;
+      "c2_fixed_units": c2_fixed_units = value;
+      "c_photodiode_f": c_photodiode_f = value;
+      "c_wire_x_f": c_wire_x_f = value;
+      "amp_dc_gain": amp_dc_gain = value;
+      "amp_ugf_hz": amp_ugf_hz = value;
+      "divider_ratio": divider_ratio = value;
+      "idd_core_a": idd_core_a = value;
+      "idd_divider_a": idd_divider_a = value;
+      "idd_comparator_a": idd_comparator_a = value;
+      "replica_scale": replica_scale = value;
+      "cmp_offset_v": cmp_offset_v = value;
+      "divider_error": divider_error = value;
+      "replica_error": replica_error = value;
+      default: begin
+        for (int k = 0; k < 7; k++) begin
+          if (name == $sformatf("c1_segment_units[%0d]", k)) begin
+            c1_segment_units[k] = value;
+            return 1;
+          end
+          if (name == $sformatf("c2_segment_units[%0d]", k)) begin
+            c2_segment_units[k] = value;
+            return 1;
+          end
+        end
+        for (int k = 0; k < 8; k++)
+          if (name == $sformatf("replica_fitted_tau_s[%0d]", k)) begin
+            replica_fitted_tau_s[k] = value;
+            return 1;
+          end
+        return 0;
+      end
+    endcase
+    return 1;
+  endfunction
+
+  // Filter elements
+  function automatic real gain_tap_units(input int gain_code);
+    case (gain_code)
+      0: return 4.0;
+      1: return 5.0;
+      2: return 19.0 / 3.0;
+      3: return 8.0;
+      4: return 10.0;
+      5: return 38.0 / 3.0;
+      6: return 16.0;
+      7: return 20.0;
+      default: $fatal(1, "sabrit_model: gain code %0d", gain_code);
+    endcase
+  endfunction
+
+  function automatic real r3_ohm(input int gain_code);
+    return gain_tap_units(gain_code) * r_unit_ohm * (1.0 + r3_switch_fraction);
+  endfunction
+
+  function automatic real r2_ohm();
+    return R2_UNITS * r_unit_ohm;
+  endfunction
+
+  function automatic real c1_f(input int code);
+    real units = c1_fixed_units;
+    for (int k = 0; k < code; k++) units += c1_segment_units[k];
+    return units * c_unit_f + c_photodiode_f;
+  endfunction
+
+  function automatic real c2_f(input int code);
+    real units = c2_fixed_units;
+    for (int k = 0; k < code; k++) units += c2_segment_units[k];
+    return units * c_unit_f;
+  endfunction
+
+  // Transimpedance of the MFB low-pass
+  // Half circuit: x carries 2 C1 to ground, the amplifier gives out = -A g with
+  // A = A0 / (1 + s A0 / wu). With vg = -vo / A, nodal analysis gives
+  // i / vo = Y (-(1 + s C2 R2) / A - s C2 R2) - 1/R3 + 1/(A R2), Y = 1/R3 + 1/R2 + s Cx.
+  function automatic real zt_ohm(input real freq_hz, input int code, input int gain_code);
+    real w, g3, g2, r2, c2, cx;
+    real inv_a_re, inv_a_im, p_re, p_im, y_re, y_im;
+    real py_re, py_im, d_re, d_im;
+
+    w  = 2.0 * PI * freq_hz;
+    g3 = 1.0 / r3_ohm(gain_code);
+    r2 = r2_ohm();
+    g2 = 1.0 / r2;
+    c2 = c2_f(code);
+    cx = 2.0 * c1_f(code) + c_wire_x_f;
+
+    inv_a_re = 1.0 / amp_dc_gain;
+    inv_a_im = w / (2.0 * PI * amp_ugf_hz);
+    p_re = 1.0;
+    p_im = w * c2 * r2;
+    y_re = g3 + g2;
+    y_im = w * cx;
+
+    // Sum the terms of i / vo
+    py_re = p_re * y_re - p_im * y_im;
+    py_im = p_re * y_im + p_im * y_re;
+    d_re = -(py_re * inv_a_re - py_im * inv_a_im);
+    d_im = -(py_re * inv_a_im + py_im * inv_a_re);
+    d_re += w * c2 * r2 * y_im;
+    d_im -= w * c2 * r2 * y_re;
+    d_re += -g3 + g2 * inv_a_re;
+    d_im += g2 * inv_a_im;
+
+    return 2.0 / $sqrt(d_re * d_re + d_im * d_im);
+  endfunction
+
+  // Find the -3 dB frequency
+  // Step up in 2 % steps past any peak to the first half-power point, then bisect.
+  function automatic real bandwidth_hz(input int code, input int gain_code);
+    real level, low, high, middle;
+
+    level = zt_ohm(0.0, code, gain_code) / $sqrt(2.0);
+    low   = 1.0e3;
+    high  = low;
+    while (zt_ohm(high, code, gain_code) > level) begin
+      low  = high;
+      high = high * 1.02;
+      if (high > 1.0e10) $fatal(1, "sabrit_model: no -3 dB point below 10 GHz");
+    end
+    repeat (40) begin
+      middle = $sqrt(low * high);
+      if (zt_ohm(middle, code, gain_code) > level) low = middle;
+      else high = middle;
+    end
+    return $sqrt(low * high);
+  endfunction
+
+  function automatic real peaking_db(input int code, input int gain_code);
+    real reference, highest, freq;
+
+    reference = zt_ohm(0.0, code, gain_code);
+    highest   = reference;
+    for (freq = 1.0e3; freq < 1.0e8; freq = freq * 1.01)
+      if (zt_ohm(freq, code, gain_code) > highest) highest = zt_ohm(freq, code, gain_code);
+    return 20.0 * $log10(highest / reference);
+  endfunction
+
+  // Replica and comparator
+  function automatic int code_of(input logic [6:0] thermometer);
+    int code = 0;
+    for (int k = 0; k < 7; k++) code += (thermometer[k] === 1'b1);
+    return code;
+  endfunction
+
+  function automatic real replica_tau_s(input int code);
+    return replica_fitted_tau_s[code] * replica_scale * (1.0 + replica_error);
+  endfunction
+
+  function automatic real reference_v();
+    return vdd * (divider_ratio + divider_error) + cmp_offset_v;
+  endfunction
+
+  // Time constant that puts the replica on the reference at the strobe
+  function automatic real threshold_tau_s(input int charge_cycles, input real clock_period_s);
+    return charge_cycles * clock_period_s / $ln(vdd / (vdd - reference_v()));
+  endfunction
+
+  function automatic real replica_now();
+    real elapsed_s;
+    if (!charging) return vrep_start;
+    elapsed_s = ($realtime - time_start_ns) * 1.0e-9;
+    return vdd - (vdd - vrep_start) * $exp(-elapsed_s / tau_now_s);
+  endfunction
+
+  // Restart the exponential at every change of the replica's inputs
+  // The value reached so far is taken with the old state, then the new state is set.
+  always @(rep_chg or rep_dis or cal_pd or cap_t) begin
+    vrep_start    = replica_now();
+    time_start_ns = $realtime;
+    if (rep_dis === 1'b1 || cal_pd === 1'b1) begin
+      vrep_start = 0.0;
+      charging   = 0;
+    end else charging = (rep_chg === 1'b1);
+    tau_now_s = replica_tau_s(code_of(cap_t));
+    vrep      = vrep_start;
+  end
+
+  always #(VREP_STEP_NS) vrep = replica_now();
+
+  // Decide on the rising strobe
+  initial cmp = 1'b0;
+
+  always @(posedge cmp_clk) begin
+    if (cal_pd !== 1'b1) begin
+      vrep = replica_now();
+      #(CMP_DELAY_NS) cmp = (vrep > reference_v());
+    end
+  end
+
+  // Supply current
+  function automatic real idd_a();
+    real replica_a;
+    if (cal_pd === 1'b1) return idd_core_a;
+    replica_a = charging ? (vdd - replica_now()) / (REPLICA_UNITS * r_unit_ohm) : 0.0;
+    return idd_core_a + idd_divider_a + idd_comparator_a + replica_a;
+  endfunction
+
+endmodule
