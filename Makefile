@@ -10,17 +10,23 @@ BUILD := build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sabrit_cal.sv
+MODEL := model/sabrit_model.sv model/sabrit_model_tb.sv
 CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch
 
-all: $(BUILD)/sabrit_cal.vvp
+all: $(BUILD)/sabrit_cal.vvp $(BUILD)/sabrit_model_tb.vvp
 
 # Search logic for d_cosim
 $(BUILD)/sabrit_cal.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# Search logic around the real-number model, for the model bench and records
+$(BUILD)/sabrit_model_tb.vvp: $(RTL) $(MODEL)
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -s sabrit_model_tb -o $@ $(RTL) $(MODEL)
 
 # Filter bank netlists from their generator
 banks:

@@ -20,43 +20,45 @@ module sabrit_model (
   localparam real VREP_STEP_NS = 5.0;  // waveform update while charging
 
   // Supply
+  // Every default below is the fit at the typical corner, except the divider
+  // ratio, which stays exactly half so that the decision thresholds are round.
   real vdd = 1.8;  // V
 
   // Resistors
-  real r_unit_ohm = 2500.0;  // res_high_po unit, w 1.41 l 9.65
-  real r3_switch_fraction = 0.004;  // tap switch on-resistance over R3
+  real r_unit_ohm = 2500.4;  // res_high_po unit, w 1.41 l 9.65, Ohm
+  real r3_switch_fraction = 0.00385;  // tap switch on-resistance over R3, 1
 
   // Capacitor banks in MIM units
-  real c_unit_f = 0.206e-12;  // MIM unit, 10 um x 10 um, F
-  real c1_fixed_units = 70.0;  // differential, x+ to x-
-  real c1_segment_units[7] = '{8.0, 8.0, 10.0, 10.0, 11.0, 12.0, 13.0};
-  real c2_fixed_units = 31.0;  // g to out, each side
-  real c2_segment_units[7] = '{3.0, 3.0, 3.0, 3.0, 4.0, 4.0, 4.0};
+  real c_unit_f = 0.20605e-12;  // MIM unit, 10 um x 10 um, F
+  real c1_fixed_units = 70.18;  // differential, x+ to x-, units
+  real c1_segment_units[7] = '{8.07, 8.07, 10.07, 10.07, 11.07, 12.07, 13.07};  // units
+  real c2_fixed_units = 31.0;  // g to out, each side, units
+  real c2_segment_units[7] = '{3.0, 3.0, 3.0, 3.0, 4.0, 4.0, 4.0};  // units
   real c_photodiode_f = 5.0e-12;  // across inp and inn, F
   real c_wire_x_f = 60.0e-15;  // x to ground, each side, F
 
   // Amplifier with its loads
-  real amp_dc_gain = 1500.0;  // differential, V/V
-  real amp_ugf_hz = 45.0e6;  // unity-gain frequency, Hz
+  real amp_dc_gain = 2035.0;  // differential, V/V
+  real amp_ugf_hz = 51.78e6;  // unity-gain frequency, Hz
 
   // Replica time constant at each code
-  real replica_fitted_tau_s[8] = '{
-      0.877e-6, 0.951e-6, 1.031e-6, 1.118e-6, 1.213e-6, 1.316e-6, 1.426e-6, 1.547e-6
+  real replica_fitted_tau_s[8] = '{  // s
+      0.8843e-6, 0.9575e-6, 1.0370e-6, 1.1314e-6, 1.2166e-6, 1.3179e-6, 1.4279e-6, 1.5472e-6
   };
 
   // Half-supply divider
-  real divider_ratio = 0.5;  // vhalf over vdd, fitted at the corner
+  real divider_ratio = 0.5;  // vhalf over vdd, 1
 
   // Supply currents
-  real idd_core_a = 1.65e-3;  // amplifier and bias, A
-  real idd_divider_a = 45.0e-6;  // divider while calibrating, A
-  real idd_comparator_a = 2.0e-6;  // comparator, mean over a trial, A
+  real idd_core_a = 1.682e-3;  // amplifier and bias, A
+  real idd_divider_a = 44.95e-6;  // divider while calibrating, A
+  real idd_comparator_a = 0.566e-6;  // comparator, mean over a trial, A
 
   // Calibration errors, set by a bench
-  real replica_scale = 1.0;  // multiplies the replica's time constant
+  real replica_scale = 1.0;  // multiplies the replica's time constant, 1
   real cmp_offset_v = 0.0;  // comparator offset, V
-  real divider_error = 0.0;  // divider ratio error, fraction of VDD
-  real replica_error = 0.0;  // replica capacitance against the filter's, relative
+  real divider_error = 0.0;  // divider ratio error, fraction of VDD, 1
+  real replica_error = 0.0;  // replica capacitance against the filter's, relative, 1
 
   // Replica state
   real vrep = 0.0;  // V
@@ -107,46 +109,48 @@ module sabrit_model (
     return 1;
   endfunction
 
+  // Icarus compares strings wrongly in a case statement, so the names are
+  // matched with an if chain.
   function automatic bit set_parameter(input string name, input real value);
-    case (name)
-      "vdd": vdd = value;
-      "r_unit_ohm": r_unit_ohm = value;
-      "r3_switch_fraction": r3_switch_fraction = value;
-      "c_unit_f": c_unit_f = value;
-      "c1_fixed_units": c1_fixed_units = value;
-      "c2_fixed_units": c2_fixed_units = value;
-      "c_photodiode_f": c_photodiode_f = value;
-      "c_wire_x_f": c_wire_x_f = value;
-      "amp_dc_gain": amp_dc_gain = value;
-      "amp_ugf_hz": amp_ugf_hz = value;
-      "divider_ratio": divider_ratio = value;
-      "idd_core_a": idd_core_a = value;
-      "idd_divider_a": idd_divider_a = value;
-      "idd_comparator_a": idd_comparator_a = value;
-      "replica_scale": replica_scale = value;
-      "cmp_offset_v": cmp_offset_v = value;
-      "divider_error": divider_error = value;
-      "replica_error": replica_error = value;
-      default: begin
-        for (int k = 0; k < 7; k++) begin
-          if (name == $sformatf("c1_segment_units[%0d]", k)) begin
-            c1_segment_units[k] = value;
-            return 1;
-          end
-          if (name == $sformatf("c2_segment_units[%0d]", k)) begin
-            c2_segment_units[k] = value;
-            return 1;
-          end
-        end
-        for (int k = 0; k < 8; k++)
-          if (name == $sformatf("replica_fitted_tau_s[%0d]", k)) begin
-            replica_fitted_tau_s[k] = value;
-            return 1;
-          end
-        return 0;
-      end
-    endcase
+    if (name == "vdd") vdd = value;
+    else if (name == "r_unit_ohm") r_unit_ohm = value;
+    else if (name == "r3_switch_fraction") r3_switch_fraction = value;
+    else if (name == "c_unit_f") c_unit_f = value;
+    else if (name == "c1_fixed_units") c1_fixed_units = value;
+    else if (name == "c2_fixed_units") c2_fixed_units = value;
+    else if (name == "c_photodiode_f") c_photodiode_f = value;
+    else if (name == "c_wire_x_f") c_wire_x_f = value;
+    else if (name == "amp_dc_gain") amp_dc_gain = value;
+    else if (name == "amp_ugf_hz") amp_ugf_hz = value;
+    else if (name == "divider_ratio") divider_ratio = value;
+    else if (name == "idd_core_a") idd_core_a = value;
+    else if (name == "idd_divider_a") idd_divider_a = value;
+    else if (name == "idd_comparator_a") idd_comparator_a = value;
+    else if (name == "replica_scale") replica_scale = value;
+    else if (name == "cmp_offset_v") cmp_offset_v = value;
+    else if (name == "divider_error") divider_error = value;
+    else if (name == "replica_error") replica_error = value;
+    else return set_indexed(name, value);
     return 1;
+  endfunction
+
+  function automatic bit set_indexed(input string name, input real value);
+    for (int k = 0; k < 7; k++) begin
+      if (name == $sformatf("c1_segment_units[%0d]", k)) begin
+        c1_segment_units[k] = value;
+        return 1;
+      end
+      if (name == $sformatf("c2_segment_units[%0d]", k)) begin
+        c2_segment_units[k] = value;
+        return 1;
+      end
+    end
+    for (int k = 0; k < 8; k++)
+      if (name == $sformatf("replica_fitted_tau_s[%0d]", k)) begin
+        replica_fitted_tau_s[k] = value;
+        return 1;
+      end
+    return 0;
   endfunction
 
   // Filter elements
