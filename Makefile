@@ -14,7 +14,8 @@ MODEL := model/sabrit_model.sv model/sabrit_model_tb.sv
 CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch
+.PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch \
+	model-fits model-mismatch model-gain
 
 all: $(BUILD)/sabrit_cal.vvp $(BUILD)/sabrit_model_tb.vvp
 
@@ -97,6 +98,44 @@ mismatch: all layout
 			--out $$out/cal > $$out/cal.log 2>&1; \
 	done; true
 	$(PYTHON) tools/record_runs.py mismatch doc/crossings.rst $(addprefix $(BUILD)/mismatch/,$(MISMATCH_CORNERS))
+
+# Model fitted at the slow, typical and fast corners, for the model's records
+# Each fit is the model bench of sign-off, so a record names the run it was fitted in.
+# A run that misses a row goes on, and the record lists what it missed.
+MODEL_CORNERS := slow tt fast
+MODEL_RECORDS := $(BUILD)/model_records
+model-fits: all layout
+	@mkdir -p $(MODEL_RECORDS)
+	@for corner in $(MODEL_CORNERS); do \
+		echo "model fit at $$corner"; \
+		$(SIGNOFF) sim signoff/sabrit.toml model --corner $$corner --samples 0 \
+			--out $(MODEL_RECORDS)/fit_$$corner > $(MODEL_RECORDS)/fit_$$corner.log 2>&1 \
+			|| echo "model fit at $$corner missed a row or failed, see fit_$$corner.log"; \
+	done
+
+# Calibration spread over 1000 draws of the model, recorded in doc/model_records.rst
+# The spreads come from 30 mismatch samples at slow of the comparator, the
+# divider and the replica against the filter, two runs at a time.
+model-mismatch: model-fits
+	@echo "comparator and divider, 30 samples at slow"
+	@$(SIGNOFF) sim signoff/sabrit.toml comparator divider --corner slow --samples 30 -j 2 \
+		--out $(MODEL_RECORDS)/blocks > $(MODEL_RECORDS)/blocks.log 2>&1 \
+		|| echo "comparator or divider missed a row or failed, see blocks.log"
+	@echo "replica against filter, 30 samples at slow"
+	@$(SIGNOFF) sim model/sabrit_model_records.toml replica_match --corner slow --samples 30 -j 2 \
+		--out $(MODEL_RECORDS)/replica_match > $(MODEL_RECORDS)/replica_match.log 2>&1 \
+		|| echo "replica_match failed, see replica_match.log"
+	$(PYTHON) tools/model_records.py mismatch doc/model_records.rst $(MODEL_RECORDS)
+
+# Response of the model at every gain code, against the zt bench, recorded in doc/model_records.rst
+model-gain: model-fits
+	@for corner in $(MODEL_CORNERS); do \
+		echo "zt bench at $$corner"; \
+		$(SIGNOFF) sim signoff/sabrit.toml zt --corner $$corner --samples 0 \
+			--out $(MODEL_RECORDS)/zt_$$corner > $(MODEL_RECORDS)/zt_$$corner.log 2>&1 \
+			|| echo "zt bench at $$corner missed a row or failed, see zt_$$corner.log"; \
+	done
+	$(PYTHON) tools/model_records.py gain doc/model_records.rst $(MODEL_RECORDS)
 
 pending:
 	@cat signoff/pending

@@ -225,12 +225,9 @@ def fit(folder, vdd):
     return parameters
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def deck_values():
     banks, vectors, names = bank_fields()
-    values = {
+    return {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
         "BANKS": banks,
@@ -245,10 +242,21 @@ def main():
         "FIXTURE": fixture(),
     }
 
+
+def fit_blocks(folder, values, bench):
+    """Run the block decks in the run folder and fit the model's parameters."""
+    simulate(folder, "model_blocks", fill("model_blocks.sp", values), bench)
+    simulate(folder, "model_replica", fill("model_replica.sp", values), bench)
+    return fit(folder, float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    values = deck_values()
+
     # Fit the blocks
-    simulate(folder, "model_blocks", fill("model_blocks.sp", values), "model")
-    simulate(folder, "model_replica", fill("model_replica.sp", values), "model")
-    parameters = fit(folder, vdd)
+    parameters = fit_blocks(folder, values, "model")
     path = os.path.join(folder, PARAMETERS)
     write_parameters(path, parameters, corner)
     for name, value in parameters.items():
