@@ -146,10 +146,17 @@ def test_missing_or_garbled_figures_fail(text):
 def testbench(tmp_path_factory):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on the path")
+
+    # Take the logic's sources from the Makefile, which may add kit cell models
+    command = ["make", "-s", "--no-print-directory",
+               "--eval", "show-sources: ; @echo $(RTL) $(MODEL)", "show-sources"]
+    shown = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True)
+    sources = shown.stdout.split()
+    if "model/sabrit_model.sv" not in sources:
+        pytest.fail(f"the Makefile lists no model sources: {sources}")
+
     path = str(tmp_path_factory.mktemp("model") / "sabrit_model_tb.vvp")
-    sources = [os.path.join(ROOT, name) for name in
-               ("rtl/sabrit_cal.sv", "model/sabrit_model.sv", "model/sabrit_model_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-s", "sabrit_model_tb", "-o", path, *sources], check=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "sabrit_model_tb", "-o", path, *sources], cwd=ROOT, check=True)
     return path
 
 
