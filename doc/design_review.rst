@@ -45,8 +45,8 @@ that comes with later work is not built yet and stands in the pending list (``si
      - medium
      - An open C2 segment has its g-side plate tied to its output-side plate. C1 segments switch
        on both plates, and their open plates are tied together.
-     - Row phase_margin at capacitor codes 0 and 7. The model bench over every capacitor code
-       comes with the model.
+     - Row phase_margin at capacitor codes 0 and 7, and row model_bandwidth, which compares the
+       model with the circuit at every capacitor code.
    * - 5
      - The bandwidth budget after calibration does not close (about 21% against 12%) with a
        linear bank, a two-unit divider, a two-unit R2 and the amplifier's offset.
@@ -90,7 +90,7 @@ that comes with later work is not built yet and stands in the pending list (``si
      - medium
      - The model bench also prints the model's own bandwidth after its own calibration, held by
        a project row, and one circuit fault is aimed there.
-     - The model and that fault come with the model.
+     - Row model_bw_mhz and the planted fault ``c2_fixed_part`` aimed at it.
    * - 10
      - With the inverter PMOS bulk at vdd, body effect leaves the header 50 to 100 mV at the slow
        corner.
@@ -173,8 +173,10 @@ was simulated in that reading. The findings are numbered on from the first table
      - medium
      - The fault that must move the model changes C2 by at least 20% at codes 0, 3 and 6 in a way
        that the fit sees, and its shift is computed before it is planted.
-     - That planted fault on the row model_bw_mhz. It comes with the model and stands in the
-       pending list until then.
+     - The planted fault ``c2_fixed_part``, a C2 bank that starts at 20 units instead of 31 (35%,
+       28% and 22% less C2 at codes 0, 3 and 6), on row model_bw_mhz. Its shift was computed on
+       the fitted model and then measured on a patched copy: 1.281 MHz at tt, 1.424 MHz at slow
+       and 1.217 MHz at fast, all above 1.12 MHz.
    * - 15
      - The model cannot give IMD3 over amplitude, because its amplifier is linear, and a mismatch
        spread on it would hold rounding alone.
@@ -183,7 +185,8 @@ was simulated in that reading. The findings are numbered on from the first table
        ratio, the comparator offset and the replica-against-filter error from the spreads that
        the block benches measure.
      - ``make imd3-sweep`` at the slow corner on the extracted core, recorded in
-       ``doc/imd3_sweep.rst``. The model's mismatch record comes with the model.
+       ``doc/imd3_sweep.rst``. The model's mismatch record (``make model-mismatch``), recorded in
+       ``doc/model_records.rst``.
    * - 16
      - The amplifier's offset reaches the output with gain 1 at DC, because no DC current flows in
        R2 or R3, so a window of eleven times the offset passes ten times the real spread.

@@ -36,6 +36,7 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 | sabrit_comparator | ip/cal/sabrit_comparator.spice | StrongARM comparator with SR latch |
 | sabrit_top | ip/sabrit_top.spice | Analog top level with the gain decoder and switch drivers in kit standard cells |
 | sabrit_cal | rtl/sabrit_cal.sv | Successive-approximation search, thermometer decoder, power-down and clock gating |
+| sabrit_model | model/sabrit_model.sv | Real-number model of the filter, replica, comparator and supply current, fitted at each corner by the model bench |
 
 ## Ports
 
@@ -69,7 +70,7 @@ bash .ci/run
 
 `make check` builds the core's layout, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the amplifier core into `build/layout/sabrit_core.gds`, and `make layout-png` renders it into `doc/sabrit_core_layout.png`.
 
-`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute).
+`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute). Two more records run on the model and are kept in `doc/model_records.rst`: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
 
 ## Results
 
@@ -104,10 +105,13 @@ In every bench the amplifier core is its extracted layout (capacitance only). Th
 | Calibrated code (printed) | none | | | 0 at slow, 3 at tt, 6 at fast, 0 in all 5 samples at slow | printed |
 | Core open-loop gain with its loads, `signoff/sabrit_core.toml` (project row) | ≥ 60 dB | 60.99 dB | fast | 60.99 to 67.90 | met |
 | Core DRC (KLayout and Magic) and LVS, area 49,957 µm² | 0 errors, match | | | | met |
-| Model against the circuit | ≤ 10% | | | | not built |
+| Model against the circuit | ≤ 10% | | | | not in this run |
+| Model's bandwidth after its own calibration (project row) | 0.88 to 1.12 MHz | | | | not in this run |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | | | | not built |
 
 The same run planted three faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 fails the smallest gain step. Opening the bias mirror in the schematic, which the layout script then draws too, fails the transimpedance row at 106 dBΩ. Typing outp for outn in the list of the layout's right-hand trunks leaves outp open, and LVS of the core fails.
+
+The model bench came after that run, and `signoff/sabrit.toml` now holds it. Run alone with `signoff sim signoff/sabrit.toml model --corner CORNER --samples 0` on commit f2cdaaf (folders `build/model_records/fit_CORNER`, made by `make model-mismatch`), the model is within 0.14% (tt), 0.21% (slow) and 0.19% (fast) of the circuit's bandwidth at every capacitor code, and its own calibration gives 0.981 MHz at code 3 (tt), 1.006 MHz at code 0 (slow) and 0.990 MHz at code 6 (fast), the codes that the cal bench picks. The circuit here is the extracted core with the schematic filter. A fourth planted fault starts the C2 bank at 20 units instead of 31. On a patched copy it moved the model's bandwidth to 1.281 MHz (tt), 1.424 MHz (slow) and 1.217 MHz (fast), above the limit of its row at every corner, but it has not yet been through a sign-off run.
 
 Three records are made outside CI. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives, with the extracted core. `make mismatch` (doc/crossings.rst) gives 1.005 to 1.011 MHz at slow and 0.985 to 0.992 MHz at fast over 30 samples each, with no code changed by mismatch. `make imd3-sweep` (doc/imd3_sweep.rst) gives −110.3, −97.2 and −78.0 dBc at half, once and twice the specification's amplitude at slow.
 
@@ -135,4 +139,5 @@ On the schematic core, the rewritten stability bench gives the same figures as t
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
 - `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow corner.
+- `doc/model_records.rst` describes the model and its fit, and records the calibration spread and the response at every gain code on the model.
 - `signoff/pending` lists every row that is not met yet and every part that is not built.
