@@ -92,6 +92,8 @@ A bench can reach these members of the model by hierarchical reference:
    * - ``zt_ohm(freq_hz, code, gain_code)``, ``bandwidth_hz(code, gain_code)``,
        ``peaking_db(code, gain_code)``
      - Differential transimpedance magnitude, −3 dB frequency and peaking
+   * - ``bandwidth_now_hz()``
+     - −3 dB frequency at the code on the thermometer lines and the gain code on the port
    * - ``idd_a()``
      - Supply current in the present state, calibrating or powered down
 

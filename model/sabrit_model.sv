@@ -68,8 +68,8 @@ module sabrit_model (
   bit  charging = 0;
 
   // Read fitted parameters
-  // Every line is "name value"; anything else stops the run, so a bench never
-  // goes on with a half-read fit.
+  // A line that is not a name and a value stops the run, so a bench never goes
+  // on with a half-read fit.
   task automatic load(input string path);
     int    handle;
     int    fields;
@@ -243,6 +243,10 @@ module sabrit_model (
       else high = middle;
     end
     return $sqrt(low * high);
+  endfunction
+
+  function automatic real bandwidth_now_hz();
+    return bandwidth_hz(code_of(cap_t), int'(gain));
   endfunction
 
   function automatic real peaking_db(input int code, input int gain_code);
