@@ -186,7 +186,7 @@ was simulated in that reading. The findings are numbered on from the first table
        the block benches measure.
      - ``make imd3-sweep`` at the slow corner on the extracted core, recorded in
        ``doc/imd3_sweep.rst``. The model's mismatch record (``make model-mismatch``), recorded in
-       ``doc/model_records.rst``.
+       Records on the model, section Mismatch spread of the calibration.
    * - 16
      - The amplifier's offset reaches the output with gain 1 at DC, because no DC current flows in
        R2 or R3, so a window of eleven times the offset passes ten times the real spread.

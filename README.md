@@ -70,7 +70,7 @@ bash .ci/run
 
 `make check` builds the core's layout, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the amplifier core into `build/layout/sabrit_core.gds`, and `make layout-png` renders it into `doc/sabrit_core_layout.png`.
 
-`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute). Two more records run on the model and are kept in `doc/model_records.rst`: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
+`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute). Two more records run on the model and are kept in Records on the model: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
 
 ## Results
 
