@@ -23,7 +23,7 @@ that comes with later work is not built yet and stands in the pending list (``si
        resistors and restored by an inverter loop referenced to a replica of the stage-1 inverter.
      - ``imd3`` bench at the slow corner, which prints the lowest and highest value of each
        output, and the project row imd3_every_corner. The run at the corner crossings
-       (``make crossings``) is recorded in ``doc/crossings.rst``.
+       (``make crossings``) is recorded in Crossings and mismatch sweep.
    * - 2
      - With the network carrying the stage current, each stage has a common-mode gain near 1, and
        the cross-connected capacitor closes a common-mode loop of 0.8 to 0.9 (15 to 20 dB of
@@ -55,7 +55,7 @@ that comes with later work is not built yet and stands in the pending list (``si
        5 mV at 3σ, and the amplifier's offset built into the replica target.
      - Rows bandwidth_mismatch and peaking_mismatch of the ``cal`` bench at the slow corner, five
        samples, and the rows of the comparator and divider benches. The sweep of 30 samples at
-       the slow and fast corners (``make mismatch``) is recorded in ``doc/crossings.rst``.
+       the slow and fast corners (``make mismatch``) is recorded in Crossings and mismatch sweep.
    * - 6
      - At 520 kHz the feedback factor is 0.214, so a 30 MHz loop leaves 21.8 dB of loop gain, and
        the output reaches 0.35 V at the slow corner.
@@ -64,7 +64,7 @@ that comes with later work is not built yet and stands in the pending list (``si
        −40 dBc or less at ±0.25 V each side at the slow corner.
      - Row imd3 at the slow corner. In place of an open-loop IM3 bench, IMD3 is swept against the
        tone amplitude at the slow corner on the extracted core (``make imd3-sweep``, recorded in
-       ``doc/imd3_sweep.rst``), which shows the margin to the row.
+       IMD3 against amplitude), which shows the margin to the row.
    * - 7
      - A start-up bench passes an output latched at a rail, and a search that never runs passes
        at the typical corner, where the reset code is right.
@@ -97,7 +97,7 @@ that comes with later work is not built yet and stands in the pending list (``si
      - medium
      - The inverter PMOS bulk is tied to its header node.
      - ``startup`` and ``imd3`` at the slow corner, and the run at the corner crossings
-       (``make crossings``, recorded in ``doc/crossings.rst``).
+       (``make crossings``, recorded in Crossings and mismatch sweep).
    * - 11
      - The current budget did not add up.
      - low
@@ -185,7 +185,7 @@ was simulated in that reading. The findings are numbered on from the first table
        ratio, the comparator offset and the replica-against-filter error from the spreads that
        the block benches measure.
      - ``make imd3-sweep`` at the slow corner on the extracted core, recorded in
-       ``doc/imd3_sweep.rst``. The model's mismatch record (``make model-mismatch``), recorded in
+       IMD3 against amplitude. The model's mismatch record (``make model-mismatch``), recorded in
        Records on the model, section Mismatch spread of the calibration.
    * - 16
      - The amplifier's offset reaches the output with gain 1 at DC, because no DC current flows in
@@ -195,3 +195,34 @@ was simulated in that reading. The findings are numbered on from the first table
        with a stated margin.
      - Row startup_mismatch at the slow and fast corners, and the tests of the settling criterion
        on a started, a dead and a latched record.
+
+The same reading worked the following parts through and found no fault in them. Each is now
+covered by a run, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Part checked
+     - Test or run
+   * - The search and clock-gate sequence: 37 cycles from the first edge to cal_done, two more
+       with the reset synchroniser, and a clean restart on a reset in the middle of a search or
+       after cal_done
+     - Row logic_bench: the self-checking testbench of the search around the model checks the
+       cycle count from the release to cal_done, the charge time, the held code at every code and
+       on both sides of every decision threshold, the power-down, the stopped clock and the
+       thermometer lines, and resets in the middle of a search. The planted fault
+       ``long_charge``, a charge count one cycle long, is aimed at it.
+   * - The reset test under unknown inputs
+     - Row logic_reset: every input starts at X, rst_n is asserted while the clock is still
+       unknown, and every output bit is sampled from 1 ps after the assertion on.
+   * - Synthesis with read_slang and the kit's clock gate sky130_fd_sc_hd__dlclkp_1
+     - Rows flow_setup, flow_hold and flow_route: the stock OpenROAD flow on sky130_fd_sc_hd reads
+       the RTL with read_slang, keeps the kit's clock gate, and is timed at its slow and fast
+       corners with a 5% derate after routing.
+   * - Rounding headroom at both ends of the bank (slow picks code 0, fast code 6)
+     - Rows bandwidth and calibrated_code at every corner, the model's calibration at every
+       corner (row model_bw_mhz), and the model's mismatch record, in which no draw changes the
+       code.
+   * - The CI budget
+     - The whole CI run quoted in the README, with its time on 8 cores.

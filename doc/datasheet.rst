@@ -1,0 +1,239 @@
+SABRIT datasheet
+================
+
+SABRIT converts the current of a photodiode into a differential voltage for a wearable
+pulse-oximetry chip on SKY130. Its transimpedance is 94 dBΩ at the default gain code, and it
+filters the signal with a second-order low-pass response whose −3 dB frequency is 1 MHz. The
+block calibrates that bandwidth at every power-up against the spread of its resistors and
+capacitors. It runs from 1.71 to 1.89 V over −20 to 85 °C.
+
+The filter is a fully differential multiple-feedback (MPFB) low-pass around a pseudo-differential
+amplifier of three inverter stages with nested and reversed nested Miller compensation. The gain
+resistor R3 sets the transimpedance in eight steps of 2 dB. The two filter capacitors are 3-bit
+banks switched by one code, so the pole moves while Q holds. At power-up a replica built from the
+same resistor and capacitor units is charged from the supply for eight clock cycles and compared
+with half the supply, and a successive-approximation search picks the capacitor code.
+
+.. figure:: datasheet_zt_gain.png
+   :width: 640
+
+   Transimpedance against frequency at the eight gain codes, capacitor code 3, typical corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V, ground
+   * - inp, inn
+     - analog input
+     - Photodiode, connected between the two inputs. The inputs sit at the output common mode.
+   * - outp, outn
+     - analog output
+     - Differential output, 2 pF load on each side
+   * - ibias
+     - analog
+     - 10 µA drawn out of the pin
+   * - clk
+     - digital input
+     - 10 MHz calibration clock
+   * - rst_n
+     - digital input
+     - Active low. The search starts when it is released.
+   * - gain[2:0]
+     - digital input
+     - Gain code, static. Code 4 gives 94 dBΩ.
+   * - cal_done
+     - digital output
+     - Asserted while the calibrated code is held
+   * - cap[2:0]
+     - digital output
+     - Calibrated capacitor code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply voltage
+     - 1.71 V
+     - 1.8 V
+     - 1.89 V
+   * - Temperature
+     - −20 °C
+     - 27 °C
+     - 85 °C
+   * - Bias current drawn out of ibias
+     -
+     - 10 µA
+     -
+   * - Calibration clock
+     -
+     - 10 MHz
+     -
+   * - Photodiode capacitance between inp and inn
+     -
+     - 5 pF
+     -
+   * - Load on each output
+     -
+     - 2 pF
+     -
+
+The calibration counts its charge time in clock cycles, so the clock's frequency sets the
+target of the search. A clock 1% fast makes the calibrated bandwidth about 1% high.
+
+Power-up and calibration
+------------------------
+
+Apply the supply, the bias current and the clock with rst_n low, and then release rst_n. The
+release passes a two-stage synchroniser on clk, so the search starts cleanly even when rst_n
+rises next to a clock edge. The search sets the three bits of the capacitor code in turn, most
+significant first. Each trial runs as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Step
+     - Clock cycles
+     - What happens
+   * - Synchroniser
+     - 2
+     - The release reaches the search logic. Only once, before the first trial.
+   * - Start
+     - 1
+     - The trial code is set to 4 and the replica, divider and comparator are powered up. Only
+       once, before the first trial.
+   * - Discharge and gap
+     - 2
+     - The replica is released from ground, and one idle cycle follows.
+   * - Charge
+     - 8
+     - The replica charges from vdd through the resistor string.
+   * - Hold and strobe
+     - 2
+     - The replica is isolated and the comparator is strobed. The trial bit is kept when the
+       replica lies above half the supply, because it then charged too fast and needs more
+       capacitance.
+
+After the third trial the code is held on cap[2:0], cal_done is asserted, the replica, divider and
+comparator are powered down, and the logic's clock is stopped by the kit's clock gate, so the
+logic draws leakage alone. cal_done rises on the 39th rising clock edge after a release between
+edges, which is 3.9 µs at 10 MHz. While rst_n is low, cap[2:0] holds code 3, and during the search
+it shows the trial codes. To calibrate again, assert rst_n and release it. A reset in the middle
+of a search restarts it.
+
+The replica does not depend on the gain code, so you can set or change the gain code at any time
+without calibrating again. Only gain code 4 is held to the specification's bandwidth and peaking.
+The lower gain codes have a wider bandwidth with some peaking and the higher ones a narrower
+bandwidth, as the table below shows.
+
+.. list-table:: Gain codes at the typical corner, capacitor code 3, from .ac (``make datasheet``, run
+   ``build/datasheet/responses/spec/datasheet_ac/tt``, extracted core with schematic blocks)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Gain code
+     - Transimpedance at 10 kHz
+     - −3 dB frequency
+     - Peaking
+   * - 0
+     - 86.05 dBΩ
+     - 1.881 MHz
+     - 1.61 dB
+   * - 1
+     - 87.99 dBΩ
+     - 1.633 MHz
+     - 1.19 dB
+   * - 2
+     - 90.04 dBΩ
+     - 1.393 MHz
+     - 0.75 dB
+   * - 3
+     - 92.07 dBΩ
+     - 1.174 MHz
+     - 0.37 dB
+   * - 4
+     - 94.01 dBΩ
+     - 0.981 MHz
+     - 0.09 dB
+   * - 5
+     - 96.06 dBΩ
+     - 0.796 MHz
+     - 0.00 dB
+   * - 6
+     - 98.09 dBΩ
+     - 0.631 MHz
+     - 0.00 dB
+   * - 7
+     - 100.03 dBΩ
+     - 0.496 MHz
+     - 0.00 dB
+
+.. figure:: datasheet_calibration_search.png
+   :width: 640
+
+   Calibration at the typical corner: the replica against the half-supply reference, the
+   comparator's strobes and decisions, and the code bits with cal_done.
+
+.. figure:: datasheet_calibration_response.png
+   :width: 640
+
+   Response at gain code 4 before calibration (reset code 3) and after it, at the three corners.
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS
+
+Typical curves
+--------------
+
+.. figure:: datasheet_loop_gain.png
+   :width: 640
+
+   Loop gain and phase of the differential loop at gain code 4 and capacitor code 3, typical
+   corner, with the phase margin marked.
+
+.. figure:: datasheet_noise.png
+   :width: 640
+
+   Input-referred noise current at the hot corner with the 5 pF photodiode, at capacitor codes 3
+   and 7.
+
+.. figure:: datasheet_imd3.png
+   :width: 640
+
+   IMD3 against the amplitude of each tone at the slow corner, tones at 200 and 360 kHz.
+
+.. figure:: sabrit_core_layout.png
+   :width: 640
+
+   Layout of the amplifier core, mirrored about a vertical axis with the p side on the left.
+
+How the figures were made
+-------------------------
+
+Every figure on transistors comes from ngspice with SKY130's models. The amplifier core is its
+extracted layout, with capacitance only. The filter banks, the replica, the comparator and the
+kit's standard cells of the top level are schematics with junction areas and estimated wire
+loads, because they are not drawn yet. The search logic runs in Icarus through d_cosim during
+the calibration. The corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −20 °C, high resistors and
+capacitors) and fast (ff, 1.89 V, 85 °C, low resistors and capacitors). Noise comes from .noise
+with the calibration path powered down, because ngspice has no periodic noise analysis. The
+plots are drawn by ``make datasheet`` with ``tools/datasheet_plots.py`` from runs at the corners
+that each plot names, and each plot names its run folder.
