@@ -118,9 +118,9 @@ significant first. Each trial runs as the table below shows.
      - 1
      - The trial code is set to 4 and the replica, divider and comparator are powered up. Only
        once, before the first trial.
-   * - Discharge and gap
+   * - Release
      - 2
-     - The replica is released from ground, and one idle cycle follows.
+     - The replica's discharge switch opens, and one idle cycle follows.
    * - Charge
      - 8
      - The replica charges from vdd through the resistor string.
@@ -132,18 +132,20 @@ significant first. Each trial runs as the table below shows.
 
 After the third trial the code is held on cap[2:0], cal_done is asserted, the replica, divider and
 comparator are powered down, and the logic's clock is stopped by the kit's clock gate, so the
-logic draws leakage alone. cal_done rises on the 39th rising clock edge after a release between
-edges, which is 3.9 µs at 10 MHz. While rst_n is low, cap[2:0] holds code 3, and during the search
+logic draws leakage alone. cal_done rises on the 39th rising clock edge from the release, where
+an edge at the instant of the release counts as the first, so it comes 3.8 to 3.9 µs after the
+release at 10 MHz. While rst_n is low, cap[2:0] holds code 3, and during the search
 it shows the trial codes. To calibrate again, assert rst_n and release it. A reset in the middle
 of a search restarts it.
 
 The replica does not depend on the gain code, so you can set or change the gain code at any time
 without calibrating again. Only gain code 4 is held to the specification's bandwidth and peaking.
 The lower gain codes have a wider bandwidth with some peaking and the higher ones a narrower
-bandwidth, as the table below shows.
+bandwidth, as the table below shows. It comes from .ac at the typical corner and capacitor code 3
+in the run ``build/datasheet/responses/spec/datasheet_ac/tt`` of ``make datasheet``, with the
+extracted core and the other blocks as schematics.
 
-.. list-table:: Gain codes at the typical corner, capacitor code 3, from .ac (``make datasheet``, run
-   ``build/datasheet/responses/spec/datasheet_ac/tt``, extracted core with schematic blocks)
+.. list-table:: Gain codes at the typical corner
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -198,7 +200,220 @@ bandwidth, as the table below shows.
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS
+Every figure in the table below comes from one run, ``bash .ci/run`` on a clean clone of
+commit 2cb8df0 on 2026-12-23 with signoff 1.6c (reports ``build/signoff/sabrit/report.json`` and
+``build/signoff/sabrit_core/report.json``). Minimum and maximum are taken over the tt, slow and
+fast corners, and typical is the tt corner. Where a row runs at fewer corners, its conditions
+say so. In the source column, extracted core means the amplifier core's extracted layout with
+the filter banks, the replica, the comparator and the kit's standard cells as schematics.
+Schematic means the block's schematic alone, model means the real-number model fitted at each
+corner, and routed layout means the search logic after the OpenROAD flow, with the flow's own
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 8 8 8 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Transimpedance, untrimmed
+     - Gain code 4, capacitor code 3, 10 kHz, .ac
+     - 92.97
+     - 94.01
+     - 94.90
+     - dBΩ
+     - extracted core
+   * - Transimpedance after calibration
+     - Gain code 4, lowest tone of the multitone, transient
+     - 92.97
+     - 94.01
+     - 94.90
+     - dBΩ
+     - extracted core
+   * - Gain step
+     - Each code to the next, every corner
+     - 1.937
+     -
+     - 2.054
+     - dB
+     - extracted core
+   * - −3 dB bandwidth after calibration
+     - Gain code 4
+     - 0.981
+     - 0.981
+     - 1.008
+     - MHz
+     - extracted core
+   * - −3 dB bandwidth after calibration, mismatch
+     - Slow corner, 5 samples
+     - 1.005
+     -
+     - 1.011
+     - MHz
+     - extracted core
+   * - Bandwidth error before calibration
+     - Reset code 3
+     - −21.7
+     - −1.9
+     - +25.7
+     - %
+     - extracted core
+   * - Peaking after calibration
+     - Gain code 4
+     - 0.081
+     - 0.083
+     - 0.099
+     - dB
+     - extracted core
+   * - Peaking after calibration, mismatch
+     - Slow corner, 5 samples
+     - 0.073
+     -
+     - 0.102
+     - dB
+     - extracted core
+   * - Calibrated capacitor code
+     - Slow, tt, fast
+     - 0
+     - 3
+     - 6
+     -
+     - extracted core
+   * - Calibration time
+     - rst_n released on a clock edge to cal_done
+     - 3.80
+     - 3.80
+     - 3.80
+     - µs
+     - extracted core, RTL in d_cosim
+   * - Phase margin
+     - Differential and output common-mode loops, every gain code, capacitor codes 0 and 7
+     - 66.1
+     -
+     - 80.7
+     - °
+     - extracted core
+   * - Common-mode loop peak
+     - Every gain code, capacitor codes 0 and 7
+     - −24.0
+     -
+     - −22.9
+     - dB
+     - extracted core
+   * - Start-up time
+     - Supply ramp of 1 µs to settled outputs
+     - 0.83
+     -
+     - 0.93
+     - µs
+     - extracted core
+   * - Start-up time, mismatch
+     - Slow and fast corners, 8 samples each
+     - 0.82
+     -
+     - 1.30
+     - µs
+     - extracted core
+   * - IMD3
+     - Tones at 200 and 360 kHz, 0.5 Vpp differential each
+     - −97.2
+     - −88.0
+     - −70.5
+     - dBc
+     - extracted core
+   * - Input-referred noise
+     - 100 kHz, fast corner, worse of capacitor codes 3 and 7
+     -
+     -
+     - 1.071
+     - pA/√Hz
+     - extracted core
+   * - Supply current after calibration
+     - Gain code 4
+     - 1.565
+     - 1.682
+     - 1.766
+     - mA
+     - extracted core
+   * - Comparator offset
+     - Mean ± 3σ, slow corner, 30 samples
+     - −2.86
+     -
+     - +2.73
+     - mV
+     - schematic
+   * - Comparator decision time
+     - 2.8 mV input, slow corner
+     -
+     -
+     - 3.51
+     - ns
+     - schematic
+   * - Half-supply divider error
+     - Mean ± 3σ, slow corner, 30 samples
+     - −0.118
+     -
+     - +0.173
+     - % of VDD
+     - schematic
+   * - Amplifier open-loop gain
+     - Extracted core with 2 pF and the filter's resistors on each output
+     - 60.99
+     -
+     - 67.90
+     - dB
+     - extracted core
+   * - Model against the circuit
+     - Worst bandwidth error over the eight capacitor codes, gain code 4
+     - 0.14
+     - 0.14
+     - 0.21
+     - %
+     - model and extracted core
+   * - Model's bandwidth after its own calibration
+     - Gain code 4
+     - 0.981
+     - 0.981
+     - 1.006
+     - MHz
+     - model
+   * - Setup slack of the search logic
+     - Slow and fast Liberty corners, 5% derate, 10 MHz
+     - 9.51
+     -
+     -
+     - ns
+     - routed layout
+   * - Hold slack of the search logic
+     - Slow and fast Liberty corners, 5% derate
+     - 0.103
+     -
+     -
+     - ns
+     - routed layout
+   * - Area of the amplifier core
+     - Drawn layout
+     -
+     - 49,957
+     -
+     - µm²
+     - layout
+   * - Area of the search logic
+     - 151 cells, routed
+     -
+     - 1,505
+     -
+     - µm²
+     - routed layout
+
+The calibration time is 3.80 µs at every corner because the calibration bench releases rst_n on
+a clock edge, which the synchroniser takes as its first edge.
+
 
 Typical curves
 --------------

@@ -38,19 +38,9 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 | sabrit_cal | rtl/sabrit_cal.sv, rtl/sabrit_reset_sync.sv | Successive-approximation search, reset synchroniser, thermometer decoder, power-down and clock gating |
 | sabrit_model | model/sabrit_model.sv | Real-number model of the filter, replica, comparator and supply current, fitted at each corner by the model bench |
 
-## Ports
+## Ports and use
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V, ground |
-| inp, inn | analog input | photodiode, held at the output common mode |
-| outp, outn | analog output | differential output |
-| ibias | analog | 10 µA drawn out of the pin |
-| clk | digital input | 10 MHz calibration clock |
-| rst_n | digital input | active low, the search starts on release |
-| gain[2:0] | digital input | gain code, static |
-| cal_done | digital output | the code is held |
-| cap[2:0] | digital output | calibrated capacitor code |
+The datasheet, `doc/datasheet.rst`, lists the ports, the operating conditions, the power-up and calibration sequence with its timing, and the electrical characteristics over the corners, with the main curves.
 
 ## Getting started
 
@@ -76,9 +66,9 @@ bash .ci/run
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone at commit fe5eae5 on 2026-12-23, with signoff 1.6c. It took 4 min 57 s on 8 cores. The verdict of `signoff/sabrit.toml` is SIGNOFF OPEN (report `build/signoff/sabrit/report.json`), because the rows of the model, the logic bench, the reset test and the flow are not built and stand in `signoff/pending`. The verdict of `signoff/sabrit_core.toml` is SIGNOFF PASS (report `build/signoff/sabrit_core/report.json`).
+The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit 2cb8df0 on 2026-12-23, with an empty HOME and nothing beside the clone, with signoff 1.6c. It took 6 min 35 s on 8 cores. Both configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and `signoff/sabrit_core.toml` (report `build/signoff/sabrit_core/report.json`). `signoff/pending` is empty. With nothing beside the clone, sign-off had no lock to compare and marked that check N/A. `signoff lock`, run in the working copy beside the locked files, gave LOCK PASS.
 
-In every bench the amplifier core is its extracted layout (capacitance only). The filter banks, the replica, the comparator and the kit's standard cells are schematics with junction areas and estimated wire loads. Sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml` because those blocks have no layout. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
+In every analog bench the amplifier core is its extracted layout (capacitance only). The filter banks, the replica, the comparator and the kit's standard cells are schematics with junction areas and estimated wire loads, so sign-off prints "met on the schematic" for those rows. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
@@ -97,6 +87,13 @@ In every bench the amplifier core is its extracted layout (capacitance only). Th
 | IMD3, typical (stretch) | ≤ −70 dBc | −88.0 dBc | tt | −88.0 | met |
 | Input-referred noise at 100 kHz, hot | ≤ 2 pA/√Hz | 1.071 pA/√Hz | fast | 1.071 | met |
 | Supply current after calibration | ≤ 3 mA | 1.682 mA | tt | 1.682 | met |
+| Model against the circuit, worst bandwidth error over the capacitor codes | ≤ 10% | 0.21% | slow, code 0 | 0.14 to 0.21 | met |
+| Logic bench failures | 0 | 0 | 369 checks | | met |
+| Unknown outputs after reset | 0 | 0 | 6549 samples | | met |
+| Setup slack, slow and fast, 5% derate | ≥ 0 ns | 9.510 ns | slow | 9.510 and 9.600 | met |
+| Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.103 ns | fast | 0.212 and 0.103 | met |
+| Routing violations | 0 | 0 | 151 cells, 1505 µm² | | met |
+| Model's bandwidth after its own calibration (project row) | 0.88 to 1.12 MHz | 0.981 MHz | tt | 0.981 to 1.006 (codes 3, 0, 6) | met |
 | IMD3, every corner (project row) | ≤ −60 dBc | −70.5 dBc | fast | −97.2 to −70.5 | met |
 | Start-up time, 8 mismatch samples at slow and fast (project row) | ≤ 20 µs | 1.30 µs | slow, sample 2 | 0.82 to 1.30 | met |
 | Gain step, smallest (project row) | ≥ 1.7 dB | 1.937 dB | tt | 1.937 to 1.938 | met |
@@ -107,15 +104,10 @@ In every bench the amplifier core is its extracted layout (capacitance only). Th
 | Calibrated code (printed) | none | | | 0 at slow, 3 at tt, 6 at fast, 0 in all 5 samples at slow | printed |
 | Core open-loop gain with its loads, `signoff/sabrit_core.toml` (project row) | ≥ 60 dB | 60.99 dB | fast | 60.99 to 67.90 | met |
 | Core DRC (KLayout and Magic) and LVS, area 49,957 µm² | 0 errors, match | | | | met |
-| Model against the circuit | ≤ 10% | | | | not in this run |
-| Model's bandwidth after its own calibration (project row) | 0.88 to 1.12 MHz | | | | not in this run |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | | | | not built |
 
-The same run planted three faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 fails the smallest gain step. Opening the bias mirror in the schematic, which the layout script then draws too, fails the transimpedance row at 106 dBΩ. Typing outp for outn in the list of the layout's right-hand trunks leaves outp open, and LVS of the core fails.
+The same run planted five faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 fails the smallest gain step (−1.92 dB). Opening the bias mirror in the schematic, which the layout script then draws too, fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 20 units instead of 31 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.217 to 1.424 MHz at every corner, above its row. A charge count one cycle long gives the logic bench 104 failures. Typing outp for outn in the list of the layout's right-hand trunks leaves outp open, and LVS of the core fails.
 
-The model bench came after that run, and `signoff/sabrit.toml` now holds it. Run alone with `signoff sim signoff/sabrit.toml model --corner CORNER --samples 0` on commit f2cdaaf (folders `build/model_records/fit_CORNER`, made by `make model-mismatch`), the model is within 0.14% (tt), 0.21% (slow) and 0.19% (fast) of the circuit's bandwidth at every capacitor code, and its own calibration gives 0.981 MHz at code 3 (tt), 1.006 MHz at code 0 (slow) and 0.990 MHz at code 6 (fast), the codes that the cal bench picks. The circuit here is the extracted core with the schematic filter. A fourth planted fault starts the C2 bank at 20 units instead of 31. On a patched copy it moved the model's bandwidth to 1.281 MHz (tt), 1.424 MHz (slow) and 1.217 MHz (fast), above the limit of its row at every corner, but it has not yet been through a sign-off run.
-
-Three records are made outside CI. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives, with the extracted core. `make mismatch` (doc/crossings.rst) gives 1.005 to 1.011 MHz at slow and 0.985 to 0.992 MHz at fast over 30 samples each, with no code changed by mismatch. `make imd3-sweep` (doc/imd3_sweep.rst) gives −110.3, −97.2 and −78.0 dBc at half, once and twice the specification's amplitude at slow.
+Five records are made outside CI. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives, with the extracted core. `make mismatch` (doc/crossings.rst) gives 1.005 to 1.011 MHz at slow and 0.985 to 0.992 MHz at fast over 30 samples each, with no code changed by mismatch. `make imd3-sweep` (doc/imd3_sweep.rst) gives −110.3, −97.2 and −78.0 dBc at half, once and twice the specification's amplitude at slow. `make model-mismatch` and `make model-gain` (doc/model_records.rst) run on the model: over 1000 draws of the comparator offset, the divider ratio and the replica-against-filter error at the spreads that their benches measure, no draw changes the code at any corner, and the model's transimpedance is within 0.004 dB of the zt bench at every gain code.
 
 ![Layout of the amplifier core](doc/sabrit_core_layout.png)
 
@@ -155,27 +147,14 @@ Icarus and d_cosim take the clock gate's Verilog from the kit under `$PDK_ROOT`.
 
 `make flow` runs `flow/run_flow.sh`, which calls the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` with `flow/config.mk` on two threads and writes everything under `build/flow`. Synthesis reads the RTL with read_slang. The constraints in `flow/constraint.sdc` set the 10 MHz clock, the drivers and loads of the analog top level, 90 ns for the comparator's decision after the strobe (the limit of its decision-time row), 10 ns for the outputs, and a 5% derate, early and late, on cells and wires. rst_n is bounded to 10 ns without a hold check, because its release passes the synchroniser. Timing is repaired and judged at two corners. The kit has no Liberty at the ends of the specification's range, so the flow takes the nearest views outside it, ss at 1.60 V and ff at 1.95 V, both at −40 °C. At 1.60 V the cold view is the slower one, and at 1.95 V the cold view gave the routed block less hold slack than the view at 100 °C.
 
-The figures below come from `signoff sim signoff/sabrit.toml BENCH --corner tt --samples 0` at commit 22657d3, with the model of commit c428b1b. The logic and reset figures are from RTL simulation, and the flow figures are from the routed layout with the flow's own extraction.
-
-| Figure | Value |
-|---|---|
-| Logic bench | 369 checks, 0 failures |
-| Reset test | 0 unknown outputs in 6549 samples |
-| Setup slack, slow and fast | 9.510 ns and 9.600 ns |
-| Hold slack, slow and fast | 0.212 ns and 0.103 ns |
-| Routing violations | 0 |
-| Cells, with 31 tap cells | 151, 1505 µm² |
-
-In the cal bench at tt, with the logic in d_cosim, the extracted core and the other blocks as schematics, cal_done rose at 5.803 µs and the held code was 3. rst_n rises on a rising clock edge at 2.0 µs in that bench, and the synchroniser took the release on that edge, so cal_done came on the 39th edge counted from it.
-
-The planted fault long_charge ends the charge count one cycle late. On a copy with it, the logic bench gave 104 failures in 369 checks.
+The figures of the logic bench, the reset test and the flow are in the results above. In the cal bench, rst_n rises on a rising clock edge at 2.0 µs, and the synchroniser takes the release on that edge, so cal_done rises at 5.803 µs at every corner, on the 39th edge counted from the release.
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet, with its plots `doc/datasheet_*.png`, drawn by `make datasheet`.
 - `doc/design_review.rst` keeps the review of the plan and the test that covers each finding.
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
 - `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow corner.
-- `doc/datasheet_*.png` are the datasheet's plots, drawn by `make datasheet`.
 - `doc/model_records.rst` describes the model and its fit, and records the calibration spread and the response at every gain code on the model.
-- `signoff/pending` lists every row that is not met yet and every part that is not built.
+- `signoff/pending` lists every row that is not met yet and every part that is not built. It is empty.
