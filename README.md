@@ -66,7 +66,7 @@ bash .ci/run
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit 2cb8df0 on 2026-12-23, with an empty HOME and nothing beside the clone, with signoff 1.6c. It took 6 min 35 s on 8 cores. Both configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and `signoff/sabrit_core.toml` (report `build/signoff/sabrit_core/report.json`). `signoff/pending` is empty. With nothing beside the clone, sign-off had no lock to compare and marked that check N/A. `signoff lock`, run in the working copy beside the locked files, gave LOCK PASS.
+The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit 2cb8df0 on 2026-12-23, with an empty HOME and nothing beside the clone, with signoff 1.6c. It took 6 min 35 s on 8 cores. Both configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and `signoff/sabrit_core.toml` (report `build/signoff/sabrit_core/report.json`). `signoff/pending` is empty. With nothing beside the clone, sign-off had no lock to compare and marked that check N/A. `signoff lock`, run in the working copy beside the locked files, gave LOCK PASS. Later commits change only this README and the datasheet's text.
 
 In every analog bench the amplifier core is its extracted layout (capacitance only). The filter banks, the replica, the comparator and the kit's standard cells are schematics with junction areas and estimated wire loads, so sign-off prints "met on the schematic" for those rows. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
 
