@@ -208,7 +208,9 @@ say so. In the source column, extracted core means the amplifier core's extracte
 the filter banks, the replica, the comparator and the kit's standard cells as schematics.
 Schematic means the block's schematic alone, model means the real-number model fitted at each
 corner, and routed layout means the search logic after the OpenROAD flow, with the flow's own
-extraction.
+extraction. A figure that no row holds at its corner, such as the supply current at slow and
+fast or the calibration time, is taken from the same run's bench log
+(``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
 
 .. list-table::
    :header-rows: 1

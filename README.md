@@ -145,7 +145,7 @@ Icarus and d_cosim take the clock gate's Verilog from the kit under `$PDK_ROOT`.
 | reset | Starts with every input unknown, asserts rst_n while the clock is still unknown, starts the clock and releases rst_n. From 1 ps after the assertion it samples every output bit at each change and every nanosecond, and counts the bits that were ever X or Z. | samples, unknown_outputs |
 | flow | Runs `make flow` and reads the flow's reports after routing. | setup_slack_ns, hold_slack_ns (the worse of the two corners, and each corner alone), route_violations, cell_count, cell_area_um2 |
 
-`make flow` runs `flow/run_flow.sh`, which calls the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` with `flow/config.mk` on two threads and writes everything under `build/flow`. Synthesis reads the RTL with read_slang. The constraints in `flow/constraint.sdc` set the 10 MHz clock, the drivers and loads of the analog top level, 90 ns for the comparator's decision after the strobe (the limit of its decision-time row), 10 ns for the outputs, and a 5% derate, early and late, on cells and wires. rst_n is bounded to 10 ns without a hold check, because its release passes the synchroniser. Timing is repaired and judged at two corners. The kit has no Liberty at the ends of the specification's range, so the flow takes the nearest views outside it, ss at 1.60 V and ff at 1.95 V, both at −40 °C. At 1.60 V the cold view is the slower one, and at 1.95 V the cold view gave the routed block less hold slack than the view at 100 °C.
+`make flow` runs `flow/run_flow.sh`, which calls the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` with `flow/config.mk` on two threads and writes everything under `build/flow`. Synthesis reads the RTL with read_slang. The constraints in `flow/constraint.sdc` set the 10 MHz clock, the drivers and loads of the analog top level, 90 ns for the comparator's decision after the strobe (the limit of its decision-time row), 10 ns for the outputs, and a 5% derate, early and late, on cells and wires. rst_n is bounded to 10 ns without a hold check, because its release passes the synchroniser. Timing is repaired and judged at two corners. The kit has no Liberty at the ends of the specification's range, so the flow takes the nearest views outside it, ss at 1.60 V and ff at 1.95 V, both at −40 °C. At 1.60 V the cold view is the slower one. At 1.95 V the cold view gave the routed block less hold slack than the view at 100 °C (0.104 against 0.118 ns) in a one-off timing check of the routed block, which is not kept in the project.
 
 The figures of the logic bench, the reset test and the flow are in the results above. In the cal bench, rst_n rises on a rising clock edge at 2.0 µs, and the synchroniser takes the release on that edge, so cal_done rises at 5.803 µs at every corner, on the 39th edge counted from the release.
 
