@@ -40,16 +40,27 @@ $(BUILD)/sabrit_model_tb.vvp: $(RTL) $(MODEL) $(MODEL_TB)
 banks:
 	$(PYTHON) tools/gen_filter_banks.py
 
-# Core layout from its Magic script
-# Magic exits 0 when the script fails, so the GDS is removed first and must
-# be there afterwards.
-layout: $(CORE_GDS)
+# Block layouts from their Magic scripts
+# Magic exits 0 when a script fails, so the GDS is removed first and must be
+# there afterwards.
+BLOCKS := sabrit_core
+LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
+LAYOUT_LIB := layout/sabrit_layout.tcl
+layout: $(LAYOUTS)
 
-$(CORE_GDS): layout/sabrit_core.tcl $(wildcard ip/core/*.spice)
+$(BUILD)/layout/sabrit_core.gds: $(wildcard ip/core/*.spice)
+$(BUILD)/layout/sabrit_gain_bank.gds: ip/filter/sabrit_gain_bank.spice
+$(BUILD)/layout/sabrit_r2.gds: ip/filter/sabrit_r2.spice
+$(BUILD)/layout/sabrit_c1_bank.gds: ip/filter/sabrit_c1_bank.spice
+$(BUILD)/layout/sabrit_c2_bank.gds: ip/filter/sabrit_c2_bank.spice
+$(BUILD)/layout/sabrit_replica.gds: ip/cal/sabrit_replica.spice
+$(BUILD)/layout/sabrit_comparator.gds: ip/cal/sabrit_comparator.spice
+$(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	mkdir -p $(BUILD)/layout
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sabrit_core.tcl < /dev/null
-	test -s $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 # Layout picture for the documents
 layout-png: $(CORE_GDS)

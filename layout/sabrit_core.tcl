@@ -1,12 +1,8 @@
 # SABRIT amplifier core layout
 
-set root [pwd]
+source [file join [pwd] layout sabrit_layout.tcl]
+start_block sabrit_core
 set core_dir $root/ip/core
-set build_dir $root/build/layout
-set cell_dir $build_dir/cells
-file delete -force $cell_dir
-file mkdir $cell_dir
-cd $cell_dir
 
 # Placement table
 # Rows run from the top. A device may be split over several slots, and its
@@ -98,92 +94,8 @@ set min_slot 2.6
 set cap_clearance 1.6
 
 # Read the schematic
-proc spice_lines {path} {
-    set handle [open $path]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        set line [string trim [lindex [split $line \$] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $handle
-    return $lines
-}
-
-proc read_subckts {path} {
-    global subckts
-    set current ""
-    foreach line [spice_lines $path] {
-        set tokens [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $tokens 0]]
-        if {$head eq ".include"} {
-            read_subckts [file join [file dirname $path] [string trim [lindex $tokens 1] {"'}]]
-        } elseif {$head eq ".subckt"} {
-            set current [lindex $tokens 1]
-            dict set subckts $current ports [lrange $tokens 2 end]
-            dict set subckts $current elements {}
-        } elseif {$head eq ".ends"} {
-            set current ""
-        } elseif {$current ne "" && [string index $head 0] eq "x"} {
-            set nodes {}
-            set params {}
-            foreach token [lrange $tokens 1 end] {
-                if {[string first = $token] >= 0} {
-                    lassign [split $token =] key value
-                    dict set params [string tolower $key] $value
-                } else {
-                    lappend nodes $token
-                }
-            }
-            set model [lindex $nodes end]
-            dict with subckts $current {
-                lappend elements [list [lindex $tokens 0] [lrange $nodes 0 end-1] $model $params]
-            }
-        } elseif {$current ne ""} {
-            error "$path: element other than a subcircuit or kit device: $line"
-        }
-    }
-}
-
-set subckts [dict create]
 read_subckts $core_dir/sabrit_core.spice
-
-# Flatten the core into kit devices
-set devices [dict create]
-foreach element [dict get $subckts sabrit_core elements] {
-    lassign $element instance nodes block
-    set block_ports [dict get $subckts $block ports]
-    set prefix [string range $instance 1 end]
-    foreach part [dict get $subckts $block elements] {
-        lassign $part name part_nodes model params
-        set nets {}
-        foreach node $part_nodes {
-            set index [lsearch -exact $block_ports $node]
-            if {$index >= 0} {
-                lappend nets [lindex $nodes $index]
-            } else {
-                lappend nets ${prefix}_$node
-            }
-        }
-        if {[string match *nfet* $model]} {
-            set kind nmos
-        } elseif {[string match *pfet* $model]} {
-            set kind pmos
-        } elseif {[string match *res_high_po* $model]} {
-            set kind res
-        } elseif {[string match *cap_mim* $model]} {
-            set kind cap
-        } else {
-            error "$prefix/$name: no generator for $model"
-        }
-        dict set devices $prefix/[string range $name 1 end] \
-            [dict create kind $kind model $model nets $nets w [dict get $params w] l [dict get $params l]]
-    }
-}
+set devices [kit_devices sabrit_core]
 
 # Check the table against the schematic
 set fingers [dict create]
@@ -201,110 +113,6 @@ foreach name [dict keys $devices] {
     if {![dict exists $fingers $name]} {
         error "schematic device $name has no place in the placement table"
     }
-}
-
-# Snap to the 5 nm grid
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Via1 with the wider metal1 end along the wire it lands on (x or y)
-proc via1 {x y along} {
-    square via1 $x $y 0.26
-    if {$along eq "x"} {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-}
-
-# Read a generated cell's shapes in um
-proc cell_shapes {cell} {
-    set handle [open $cell.mag]
-    set scale 0.01
-    set layer ""
-    set shapes [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-        }
-    }
-    close $handle
-    return $shapes
-}
-
-proc bounds {rects} {
-    set box [lindex $rects 0]
-    foreach item $rects {
-        lassign $item x1 y1 x2 y2
-        set box [list [expr {min($x1, [lindex $box 0])}] [expr {min($y1, [lindex $box 1])}] \
-            [expr {max($x2, [lindex $box 2])}] [expr {max($y2, [lindex $box 3])}]]
-    }
-    return $box
-}
-
-proc layer_rects {shapes layers} {
-    set rects {}
-    foreach layer $layers {
-        if {[dict exists $shapes $layer]} {
-            lappend rects {*}[dict get $shapes $layer]
-        }
-    }
-    return $rects
-}
-
-proc shifted {rect dx dy} {
-    lassign $rect x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-# Generate each distinct device once
-set generated [dict create]
-proc device_cell {generator params} {
-    global generated
-    set key "$generator $params"
-    if {[dict exists $generated $key]} {
-        return [dict get $generated $key]
-    }
-    set before [cellname list children sabrit_core]
-    box values 0 0 0 0
-    magic::gencell sky130::$generator scratch {*}$params
-    set cell ""
-    foreach child [cellname list children sabrit_core] {
-        if {$child ni $before} {set cell $child}
-    }
-    if {$cell eq ""} {error "gencell $generator $params gave no cell"}
-    select cell scratch
-    delete
-    writeall force $cell
-    set shapes [cell_shapes $cell]
-    set body {}
-    foreach layer [dict keys $shapes] {
-        if {$layer ne "checkpaint"} {lappend body {*}[dict get $shapes $layer]}
-    }
-    set entry [dict create cell $cell shapes $shapes bounds [bounds $body]]
-    dict set generated $key $entry
-    return $entry
-}
-
-proc place {entry name x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell [dict get $entry cell] child 0 0
-    identify $name
 }
 
 # Generator call of one slot
@@ -506,11 +314,6 @@ proc wire_cap {slot x y left right} {
         [list $bottom [expr {($sx1 + $sx2) / 2.0}] [expr {$sy2 - 0.2}] metal4]]
 }
 
-# Start the top cell
-drc off
-load sabrit_core
-select top cell
-
 # Size every row's slots
 set row_slots {}
 foreach row $rows {
@@ -691,12 +494,7 @@ foreach net [concat $ports $probes] {
         set xs [lsort -real -unique $xs]
         if {[llength $xs] < 2} continue
         set x [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
-        box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
-            [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-        label $net c metal2
-        if {$net in $ports} {
-            port make [incr index]
-        }
+        label_net $net metal2 $x $y [expr {$net in $ports ? [incr index] : 0}]
         set found 1
         break
     }
@@ -704,7 +502,5 @@ foreach net [concat $ports $probes] {
 }
 
 # Write the layout
-select top cell
-puts "sabrit_core: [llength $channels] rows, bounding box [box values]"
-gds write $build_dir/sabrit_core.gds
-quit -noprompt
+puts "sabrit_core: [llength $channels] rows"
+finish_block
