@@ -15,7 +15,7 @@ module sabrit_model (
 
   // Circuit constants
   localparam real R2_UNITS = 1.0;  // two strings of two units in parallel
-  localparam real REPLICA_UNITS = 56.0;  // charge string
+  localparam real REPLICA_UNITS = 53.75;  // charge string
   localparam real CMP_DELAY_NS = 3.0;  // strobe to decision
   localparam real VREP_STEP_NS = 5.0;  // waveform update while charging
 

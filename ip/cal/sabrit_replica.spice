@@ -1,12 +1,15 @@
 * SABRIT replica RC and half-supply divider
 .subckt sabrit_replica vrep vhalf chgb dis pd pdb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss
 
-* charge and discharge switches
+* Charge and discharge switches
 XMCHG stop chgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 0.3 % of the string
 XMDIS vrep dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clears 11 pF within a cycle
 
-* charge string, 56 units
-* Add or remove units here to move the target. One unit shifts it by 1.8 % of the time constant.
+* Charge string, 53 units and three quarters
+* The bank is a copy of C2, so the string sits half a geometric step (1.042) short
+* of the level it copies and the search rounds to the nearest code. One unit moves
+* the target by 1.8 % of the time constant; the quarter steps come from the unit
+* in parallel with three in series.
 XRS01 stop s01 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS02 s01 s02 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS03 s02 s03 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -60,42 +63,100 @@ XRS50 s49 s50 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS51 s50 s51 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS52 s51 s52 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRS53 s52 s53 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRS54 s53 s54 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRS55 s54 s55 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRS56 s55 vrep vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRF1 s53 vrep vss sky130_fd_pr__res_high_po w=1.41 l=9.65 ; three quarters of a unit
+XRF2 s53 f1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRF3 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRF4 f2 vrep vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
-* fixed part, 6.17 pF
-XCF0 vrep vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; quarter of the fixed part
-XCF1 vrep vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; quarter of the fixed part
-XCF2 vrep vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; quarter of the fixed part
-XCF3 vrep vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; quarter of the fixed part
+* Replica bank, C2's unit and unit counts
+* The top plate is on vrep. An open segment has its lower plate tied to vrep, so
+* it holds no charge and never floats.
+* Fixed part, 31 units
+XCRF01 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF02 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF03 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF04 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF05 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF06 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF07 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF08 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF09 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF10 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF11 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF12 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF13 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF14 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF15 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF16 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF17 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF18 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF19 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF20 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF21 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF22 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF23 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF24 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF25 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF26 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF27 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF28 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF29 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF30 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRF31 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* thermometer segments
-* Levels lie half a step below the filter's C2, so the search rounds to the nearest code.
-* An open segment has its lower plate tied to vrep, so it holds no charge and never floats.
-XCS0 vrep b0 sky130_fd_pr__cap_mim_m3_1 w=16.00 l=16.00 ; 522 fF
+* Segment 0, 3 units
 XMSW0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE0 b0 tb0 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
-XCS1 vrep b1 sky130_fd_pr__cap_mim_m3_1 w=16.67 l=16.67 ; 566 fF
+XCRS0a vrep b0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS0b vrep b0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS0c vrep b0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 1, 3 units
 XMSW1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE1 b1 tb1 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
-XCS2 vrep b2 sky130_fd_pr__cap_mim_m3_1 w=17.36 l=17.36 ; 614 fF
+XCRS1a vrep b1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS1b vrep b1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS1c vrep b1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 2, 3 units
 XMSW2 b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE2 b2 tb2 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
-XCS3 vrep b3 sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09 ; 665 fF
+XCRS2a vrep b2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS2b vrep b2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS2c vrep b2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 3, 3 units
 XMSW3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE3 b3 tb3 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
-XCS4 vrep b4 sky130_fd_pr__cap_mim_m3_1 w=18.84 l=18.84 ; 722 fF
+XCRS3a vrep b3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS3b vrep b3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS3c vrep b3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 4, 4 units
 XMSW4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE4 b4 tb4 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
-XCS5 vrep b5 sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63 ; 783 fF
+XCRS4a vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS4b vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS4c vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS4d vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 5, 4 units
 XMSW5 b5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE5 b5 tb5 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
-XCS6 vrep b6 sky130_fd_pr__cap_mim_m3_1 w=20.45 l=20.45 ; 849 fF
+XCRS5a vrep b5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS5b vrep b5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS5c vrep b5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS5d vrep b5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 6, 4 units
 XMSW6 b6 t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE6 b6 tb6 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCRS6a vrep b6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS6b vrep b6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS6c vrep b6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRS6d vrep b6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* half-supply divider, 2 x 32 units
+* Half-supply divider, 2 x 32 units
 * Each half is two strings of 16 units in parallel (20 kOhm). vhalf settles on its reservoir with a
 * time constant of 0.11 us at code 7, well within the 1 us from a code change to the next strobe.
 * Upper and lower units alternate along the row, so a gradient cancels in the ratio.
@@ -164,40 +225,95 @@ XRLA16 la15 dfoot vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRUB16 ub15 vhalf vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRLB16 lb15 dfoot vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 
-* power-down footer
+* Power-down footer
 * With the footer open, the upper half pulls vhalf to vdd and no current flows. pd itself is not needed here.
 XMPD dfoot pdb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 30 Ohm, 0.04 % of VDD
 
 * vhalf reservoir, a copy of the replica bank
 * The comparator kicks both inputs down at each strobe. vhalf switches the same segments
 * as vrep, so the two carry equal capacitance at every code and corner and the kicks match.
-XCH0 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF0
-XCH1 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF1
-XCH2 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF2
-XCH3 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=27.63 l=27.63 ; as XCF3
-XCHS0 vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=16.00 l=16.00 ; as XCS0
-XMHSW0 h0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW0
-XMHTIE0 h0 tb0 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE0
-XCHS1 vhalf h1 sky130_fd_pr__cap_mim_m3_1 w=16.67 l=16.67 ; as XCS1
-XMHSW1 h1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW1
-XMHTIE1 h1 tb1 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE1
-XCHS2 vhalf h2 sky130_fd_pr__cap_mim_m3_1 w=17.36 l=17.36 ; as XCS2
-XMHSW2 h2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW2
-XMHTIE2 h2 tb2 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE2
-XCHS3 vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09 ; as XCS3
-XMHSW3 h3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW3
-XMHTIE3 h3 tb3 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE3
-XCHS4 vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=18.84 l=18.84 ; as XCS4
-XMHSW4 h4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW4
-XMHTIE4 h4 tb4 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE4
-XCHS5 vhalf h5 sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63 ; as XCS5
-XMHSW5 h5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW5
-XMHTIE5 h5 tb5 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE5
-XCHS6 vhalf h6 sky130_fd_pr__cap_mim_m3_1 w=20.45 l=20.45 ; as XCS6
-XMHSW6 h6 t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMSW6
-XMHTIE6 h6 tb6 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMTIE6
+* Fixed part, 31 units
+XCHF01 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF02 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF03 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF04 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF05 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF06 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF07 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF08 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF09 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF10 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF11 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF12 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF13 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF14 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF15 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF16 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF17 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF18 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF19 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF20 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF21 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF22 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF23 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF24 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF25 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF26 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF27 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF28 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF29 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF30 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHF31 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* wire loads
-Cwrep vrep vss 30f
-Cwhalf vhalf vss 20f
+* Segment 0, 3 units
+XMHSW0 h0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE0 h0 tb0 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS0a vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS0b vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS0c vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 1, 3 units
+XMHSW1 h1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE1 h1 tb1 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS1a vhalf h1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS1b vhalf h1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS1c vhalf h1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 2, 3 units
+XMHSW2 h2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE2 h2 tb2 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS2a vhalf h2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS2b vhalf h2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS2c vhalf h2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 3, 3 units
+XMHSW3 h3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE3 h3 tb3 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS3a vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS3b vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS3c vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 4, 4 units
+XMHSW4 h4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE4 h4 tb4 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS4a vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS4b vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS4c vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS4d vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 5, 4 units
+XMHSW5 h5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE5 h5 tb5 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS5a vhalf h5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS5b vhalf h5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS5c vhalf h5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS5d vhalf h5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Segment 6, 4 units
+XMHSW6 h6 t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
+XMHTIE6 h6 tb6 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
+XCHS6a vhalf h6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS6b vhalf h6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS6c vhalf h6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHS6d vhalf h6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends sabrit_replica
