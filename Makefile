@@ -62,9 +62,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_LIB)
 		|| { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
-# Layout picture for the documents
-layout-png: $(CORE_GDS)
-	$(KLAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) doc/sabrit_core_layout.png
+# Layout pictures for the documents, one a block
+layout-png: $(LAYOUTS)
+	@for block in $(BLOCKS); do \
+		$(KLAYOUT_PYTHON) tools/layout_png.py $(BUILD)/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # Main job: power-up calibration at the typical corner
 # --samples 0 leaves out the mismatch rows, which make check runs at the slow corner.
@@ -82,7 +84,7 @@ check: all layout test
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# IMD3 against tone amplitude at the slow corner, recorded in doc/imd3_sweep.rst
+# IMD3 against tone amplitude at the slow, typical and fast corners, recorded in doc/imd3_sweep.rst
 imd3-sweep: all layout
 	$(PYTHON) tools/imd3_sweep.py
 
@@ -140,7 +142,7 @@ datasheet: all layout layout-png
 	@echo "datasheet: noise spectrum at fast"
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) noise --corner fast --samples 0 -j 2 --out $(DATASHEET_RUNS)/noise
 	@echo "datasheet: IMD3 against amplitude at slow"
-	$(PYTHON) tools/imd3_sweep.py --out $(DATASHEET_RUNS)/imd3 --no-record
+	$(PYTHON) tools/imd3_sweep.py --out $(DATASHEET_RUNS)/imd3 --corners slow --no-record
 	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) doc
 
 # Model fitted at the slow, typical and fast corners, for the model's records

@@ -70,3 +70,34 @@ def core_netlist(folder):
     if ".subckt sabrit_core " in text:
         return "schematic"
     raise MeasureError(f"{path} holds no sabrit_core")
+
+
+def block_netlists(folder):
+    """Netlist of every analog block of SABRIT in a run folder, by block: extracted layout or schematic."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    kinds = {}
+    for previous, line in zip([""] + lines, lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or not words[1].startswith("sabrit_"):
+            continue
+        extracted = previous.strip() == f"* {words[1]}, extracted by Magic"
+        kinds[words[1]] = "extracted layout" if extracted else "schematic"
+    if "sabrit_core" not in kinds:
+        raise MeasureError(f"{path} holds no sabrit_core")
+    return kinds
+
+
+def netlist_note(folder):
+    """One sentence that says which analog blocks a run simulated from their layout."""
+    kinds = block_netlists(folder)
+    drawn = sorted(name for name, kind in kinds.items() if kind == "extracted layout")
+    if len(drawn) == len(kinds):
+        return "every analog block from its extracted layout"
+    if not drawn:
+        return "every analog block from its schematic"
+    return f"{', '.join(drawn)} from the extracted layout, the other analog blocks from their schematics"

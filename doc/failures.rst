@@ -124,6 +124,22 @@ Comparator offset at the fast crossings
    to +2.91 mV at fast_high_passives (``signoff sim crossings/sabrit_crossings.toml comparator
    --corner slow,fast_high_passives --samples 30``).
 
+Replica not built from the filter's capacitor unit
+   The first replica bank was a fixed part of four 27.63 µm MIM squares and seven segments of
+   squares from 16.00 to 20.45 µm, sized half a step below C2, and its vhalf reservoir copied it.
+   C1 and C2 are made of the 10 µm unit alone. A shift δ of the MIM's edge moves a 10 µm unit by
+   4δ/10 µm and a 27.63 µm square by 4δ/27.63 µm, 0.26% apart for every 10 nm, and no corner of
+   the kit moves the edge on its own, so no corner run could show the error. The bank and the
+   reservoir are now copies of C2 in the 10 µm unit with its counts (31 fixed units and segments of
+   3, 3, 3, 3, 4, 4 and 4), and the half step moved into the charge string, which fell from 56
+   units to 53¾ (the quarter steps come from one unit in parallel with three in series). The
+   replica's time constant at tt (``signoff sim model/sabrit_model_records.toml replica_match
+   --corner tt --samples 0``) moved by −1.1% at code 0, +0.08% at code 3 and −0.4% at code 7,
+   and the calibration on the schematic blocks with the extracted core kept its codes and
+   bandwidths at every corner (code 3 and 0.981 MHz at tt, code 0 and 1.008 MHz at slow, code 6
+   and 0.989 MHz at fast; ``signoff sim signoff/sabrit.toml cal --corner tt,slow,fast --samples
+   0``).
+
 Testbenches
 -----------
 

@@ -1,5 +1,6 @@
 """Tests of the datasheet plots' readers and measurements"""
 
+import math
 import os
 import sys
 
@@ -14,7 +15,7 @@ import datasheet_plots as plots  # noqa: E402
 import imd3_sweep  # noqa: E402
 from datasheet_plots import DatasheetError  # noqa: E402
 from record_runs import RecordError  # noqa: E402
-from sabrit_bench import core_netlist  # noqa: E402
+from sabrit_bench import block_netlists, core_netlist, netlist_note  # noqa: E402
 from sabrit_measure import MeasureError  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "datasheet")
@@ -70,6 +71,35 @@ def test_core_netlist(folder, kind):
 def test_core_netlist_missing_fails(folder):
     with pytest.raises(MeasureError):
         core_netlist(os.path.join(CASES, folder))
+
+
+def test_block_netlists_name_each_block():
+    kinds = block_netlists(os.path.join(CASES, "all_extracted"))
+    assert kinds == {"sabrit_core": "extracted layout", "sabrit_r2": "extracted layout",
+                     "sabrit_c2_bank": "extracted layout"}
+
+
+@pytest.mark.parametrize("folder, note", [
+    ("all_extracted", "every analog block from its extracted layout"),
+    ("extracted", "every analog block from its extracted layout"),
+    ("schematic", "every analog block from its schematic"),
+])
+def test_netlist_note(folder, note):
+    assert netlist_note(os.path.join(CASES, folder)) == note
+
+
+def test_netlist_note_of_a_mixed_run(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* sabrit_core, extracted by Magic\n.subckt sabrit_core a\n.ends\n"
+        "* sabrit_r2\n.subckt sabrit_r2 g x vss\n.ends\n")
+    assert netlist_note(str(tmp_path)) == ("sabrit_core from the extracted layout, "
+                                           "the other analog blocks from their schematics")
+
+
+@pytest.mark.parametrize("folder", ["no_core", "no_such_folder"])
+def test_block_netlists_without_a_core_fail(folder):
+    with pytest.raises(MeasureError):
+        block_netlists(os.path.join(CASES, folder))
 
 
 def test_mixed_cores_fail():
@@ -134,11 +164,73 @@ def test_sweep_table_reads_back(tmp_path, monkeypatch):
     monkeypatch.setattr(imd3_sweep, "SCALES", [0.5, 1.0])
     runs = {scale: {name: -100.0 + 10 * scale if name == "imd3_dbc" else 0.5 * scale
                     for name in imd3_sweep.FIGURES} for scale in (0.5, 1.0)}
-    imd3_sweep.write_table(str(tmp_path), runs, "extracted layout")
-    sweep = plots.read_sweep(str(tmp_path / "sweep.csv"))
+    imd3_sweep.write_table(str(tmp_path), "slow", runs, "every analog block from its extracted layout")
+    sweep = plots.read_sweep(str(tmp_path / "sweep_slow.csv"))
     assert list(sweep["scale"]) == [0.5, 1.0]
     assert list(sweep["imd3_dbc"]) == [-95.0, -90.0]
     assert list(sweep["tone_low_vpp"]) == [0.25, 0.5]
+
+
+def sweep_runs(points):
+    """Runs of a sweep from (tone Vpp, IMD3 dBc) pairs, keyed by made-up scales."""
+    return {index: {"tone_low_vpp": vpp, "imd3_dbc": dbc} for index, (vpp, dbc) in enumerate(points)}
+
+
+def test_largest_output_on_the_third_order_slope():
+    # 40 dB a decade from -80 dBc at 0.5 Vpp reaches -60 dBc at 0.5 * 10**0.5 Vpp
+    runs = sweep_runs([(0.5, -80.0), (1.0, -80.0 + 40 * math.log10(2)), (2.0, -80.0 + 40 * math.log10(4))])
+    vpp, how = imd3_sweep.largest_output(runs, -60.0)
+    assert how == "interpolated"
+    assert vpp == pytest.approx(0.5 * 10 ** 0.5, rel=1e-9)
+
+
+def test_largest_output_ignores_the_order_of_the_runs():
+    points = [(0.25, -90.0), (0.5, -70.0), (1.0, -50.0), (2.0, -20.0)]
+    forward = imd3_sweep.largest_output(sweep_runs(points), -60.0)
+    backward = imd3_sweep.largest_output(sweep_runs(points[::-1]), -60.0)
+    assert forward == backward
+    assert forward[0] == pytest.approx(0.5 * 2 ** 0.5, rel=1e-9)
+
+
+def test_largest_output_beyond_the_sweep():
+    assert imd3_sweep.largest_output(sweep_runs([(0.5, -90.0), (1.0, -75.0)]), -60.0) == (1.0, "above")
+    assert imd3_sweep.largest_output(sweep_runs([(0.5, -55.0), (1.0, -40.0)]), -60.0) == (0.5, "below")
+
+
+def test_largest_output_of_one_run_fails():
+    with pytest.raises(ValueError):
+        imd3_sweep.largest_output(sweep_runs([(0.5, -90.0)]), -60.0)
+
+
+def sweep_line(corner, scale, dbc):
+    figures = {"tone_low_vpp": 0.5 * scale, "tone_high_vpp": 0.5 * scale, "outp_min_v": 0.4,
+               "outp_max_v": 0.8, "imd3_dbc": dbc}
+    return f"imd3 {corner} amplitude_scale={scale:g}: " + ", ".join(f"{k}={v:g}" for k, v in figures.items())
+
+
+def test_sweep_parse_keeps_corners_apart(monkeypatch):
+    monkeypatch.setattr(imd3_sweep, "SCALES", [0.5, 1.0])
+    text = "\n".join([sweep_line("slow", 0.5, -110), sweep_line("fast", 0.5, -85),
+                      sweep_line("slow", 1.0, -97), sweep_line("fast", 1.0, -70), "other output"])
+    runs = imd3_sweep.parse(text, ["slow", "fast"])
+    assert runs["slow"][1.0]["imd3_dbc"] == -97
+    assert runs["fast"][0.5]["imd3_dbc"] == -85
+
+
+def test_sweep_parse_of_a_missing_run_fails(monkeypatch):
+    monkeypatch.setattr(imd3_sweep, "SCALES", [0.5, 1.0])
+    with pytest.raises(SystemExit):
+        imd3_sweep.parse(sweep_line("slow", 0.5, -110), ["slow"])
+
+
+def test_sweep_parse_of_a_garbled_figure_fails(monkeypatch):
+    monkeypatch.setattr(imd3_sweep, "SCALES", [0.5])
+    with pytest.raises(SystemExit):
+        imd3_sweep.parse(sweep_line("slow", 0.5, -110).replace("imd3_dbc=-110", "imd3_dbc=nan-ish"), ["slow"])
+
+
+def test_imd3_limit_is_the_locked_row():
+    assert imd3_sweep.imd3_limit() == -60
 
 
 # Limits

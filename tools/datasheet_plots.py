@@ -18,7 +18,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from sabrit_bench import core_netlist  # noqa: E402
+from sabrit_bench import netlist_note  # noqa: E402
 from sabrit_measure import (MeasureError, bandwidth_and_peaking, crossing_times,  # noqa: E402
                             first_rise, read_wrdata)
 from record_runs import RecordError, read_text  # noqa: E402
@@ -202,11 +202,14 @@ def check_size(path, limit=LIMIT_BYTES):
 # Figure frame
 
 def transistor_note(folders):
-    """Which netlists the runs simulated; every run must hold the same core."""
-    kinds = {core_netlist(folder) for folder in folders}
-    if len(kinds) != 1:
-        raise DatasheetError(f"the runs mix core netlists {sorted(kinds)}")
-    return f"Transistor level: amplifier core from its {kinds.pop()}, other blocks from their schematics."
+    """Which netlists the runs simulated; every run must hold the same blocks alike."""
+    try:
+        notes = {netlist_note(folder) for folder in folders}
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from error
+    if len(notes) != 1:
+        raise DatasheetError(f"the runs mix netlists: {sorted(notes)}")
+    return f"Transistor level: {notes.pop()}."
 
 
 def relative(path):
@@ -448,10 +451,10 @@ def plot_imd3(runs, doc):
     # Read the sweep and find the specification's amplitude
     limit = spec_bound("imd3", "max")
     sweep_folder = os.path.join(runs, "imd3")
-    sweep = read_sweep(os.path.join(sweep_folder, "sweep.csv"))
+    sweep = read_sweep(os.path.join(sweep_folder, "sweep_slow.csv"))
     nominal = np.nonzero(sweep["scale"] == 1.0)[0]
     if len(nominal) != 1:
-        raise DatasheetError(f"{sweep_folder}/sweep.csv holds no run at the specification's amplitude")
+        raise DatasheetError(f"{sweep_folder}/sweep_slow.csv holds no run at the specification's amplitude")
     amplitude = sweep["tone_low_vpp"]
     imd3 = sweep["imd3_dbc"]
     at, level = amplitude[nominal[0]], imd3[nominal[0]]

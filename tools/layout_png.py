@@ -1,4 +1,4 @@
-"""Layout picture of the drawn core"""
+"""Layout picture of a drawn block"""
 
 import os
 import sys
@@ -8,7 +8,7 @@ import klayout.lay as lay
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 WIDTH = 1000
-HEIGHT = 1250
+HEIGHTS = (300, 1400)
 LIMIT_BYTES = 200_000
 
 
@@ -26,9 +26,17 @@ def main(gds_path, png_path):
     view.max_hier()
     view.zoom_fit()
 
+    # Follow the block's aspect within the height range
+    box = view.active_cellview().layout().top_cell().dbbox()
+    if box.width() <= 0 or box.height() <= 0:
+        print(f"layout_png: {gds_path} has an empty top cell", file=sys.stderr)
+        return 1
+    height = min(max(round(WIDTH * box.height() / box.width()), HEIGHTS[0]), HEIGHTS[1])
+    view.zoom_fit()
+
     # Render and check the size
     os.makedirs(os.path.dirname(png_path) or ".", exist_ok=True)
-    view.save_image(png_path, WIDTH, HEIGHT)
+    view.save_image(png_path, WIDTH, height)
     size = os.path.getsize(png_path)
     print(f"layout_png: wrote {png_path}, {size} bytes")
     if size > LIMIT_BYTES:
