@@ -123,8 +123,14 @@ def c1_bank():
          ".subckt sabrit_c1_bank xp xn t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss", ""]
     L.append("* Place fixed part, %d units" % C1_LEVELS[0])
     L.append("* The levels put bank plus the 5 pF photodiode on the geometric series, so")
-    L.append("* the bank alone is not geometric.")
-    n = place_units(L, 0, C1_LEVELS[0], "xp", "xn")
+    L.append("* the bank alone is not geometric. The top plate comes first, and half the")
+    L.append("* units of every part have it on each side, so xp and xn carry the same")
+    L.append("* plate parasitics.")
+    half = C1_LEVELS[0] // 2
+    n = place_units(L, 0, half, "xp", "xn")
+    n = place_units(L, n, C1_LEVELS[0] - half, "xn", "xp")
+    # Give an odd segment's spare unit to the orientation that has fewer so far
+    surplus = 0
     for k in range(7):
         units = C1_LEVELS[k + 1] - C1_LEVELS[k]
         L.append("")
@@ -138,7 +144,12 @@ def c1_bank():
         L.append(mos("XPN%d" % k, "bot%d" % k, "tb%d" % k, "xn", "vdd", "pfet_01v8_lvt", 6, 0.35))
         L.append(mos("XNT%d" % k, "top%d" % k, "tb%d" % k, "bot%d" % k, "vss", "nfet_01v8_lvt", 1, 0.15, "carries no signal"))
         L.append(mos("XPT%d" % k, "top%d" % k, "t%d" % k, "bot%d" % k, "vdd", "pfet_01v8_lvt", 1, 0.35))
-        n = place_units(L, n, units, "top%d" % k, "bot%d" % k)
+        forward = units // 2
+        if units % 2 and surplus <= 0:
+            forward += 1
+        surplus += 2 * forward - units
+        n = place_units(L, n, forward, "top%d" % k, "bot%d" % k)
+        n = place_units(L, n, units - forward, "bot%d" % k, "top%d" % k)
     L += ["", ".ends sabrit_c1_bank"]
     return "\n".join(L) + "\n"
 
