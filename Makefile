@@ -43,7 +43,7 @@ banks:
 # Block layouts from their Magic scripts
 # Magic exits 0 when a script fails, so the GDS is removed first and must be
 # there afterwards.
-BLOCKS := sabrit_core sabrit_gain_bank sabrit_r2
+BLOCKS := sabrit_core sabrit_gain_bank sabrit_r2 sabrit_c1_bank sabrit_c2_bank sabrit_replica sabrit_comparator
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 LAYOUT_LIB := layout/sabrit_layout.tcl
 layout: $(LAYOUTS)

@@ -38,7 +38,7 @@ def faulted_copy(tmp_path_factory):
     shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
     applied = run(["patch", "-p1", "-i", FAULT], folder)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    built = run(["make", "layout"], folder)
+    built = run(["make", "build/layout/sabrit_core.gds"], folder)
     assert built.returncode == 0, built.stdout + built.stderr
     return folder
 
