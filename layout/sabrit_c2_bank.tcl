@@ -179,41 +179,12 @@ proc mos_entry {name} {
     return [device_cell [dict get $device model] $params]
 }
 
-# Terminals of a placed MOS: strips left to right, gate contact, guard pickup
-proc mos_terminals {entry x y} {
-    set shapes [dict get $entry shapes]
-    set strips {}
-    foreach item [layer_rects $shapes {ndiffc pdiffc}] {
-        lappend strips [shifted $item $x $y]
-    }
-    set strips [lsort -real -index 0 $strips]
-    set gate [shifted [bounds [layer_rects $shapes polycont]] $x $y]
-    set diff_bottom [lindex [bounds $strips] 1]
-    set guard {}
-    foreach item [layer_rects $shapes metal1] {
-        set item [shifted $item $x $y]
-        if {[lindex $item 3] < $diff_bottom} {lappend guard $item}
-    }
-    return [dict create strips $strips gate $gate guard [bounds $guard]]
-}
-
 # Metal2 run from a via1 at (x1, y) to a via2 on the riser at x2
 proc run_to_riser {x1 x2 y} {
     set a [expr {min($x1, $x2) - 0.2}]
     set b [expr {max($x1, $x2) + 0.2}]
     rect metal2 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
     square via2 $x2 $y 0.4
-}
-
-# Gate contact up to metal2
-proc gate_via {gate} {
-    lassign $gate gx1 gy1 gx2 gy2
-    set gate_x [expr {($gx1 + $gx2) / 2.0}]
-    set gate_y [expr {($gy1 + $gy2) / 2.0}]
-    rect metal1 [expr {min($gx1 - 0.06, $gate_x - 0.2)}] [expr {$gate_y - 0.13}] \
-        [expr {max($gx2 + 0.06, $gate_x + 0.2)}] [expr {$gate_y + 0.13}]
-    via1 $gate_x $gate_y x
-    return [list $gate_x $gate_y]
 }
 
 # Draw one row of switches, the small device left of the plate riser and

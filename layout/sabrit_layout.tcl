@@ -88,7 +88,8 @@ proc device_kind {model} {
 }
 
 # Kit devices of a subcircuit, flattened
-# A device is named by its instance path without the leading X (stage1/Mnp),
+# Sizes keep the schematic's text, so divide them with double() where a
+# width whose text is a whole number is split among fingers. A device is named by its instance path without the leading X (stage1/Mnp),
 # and an inner net by its instance's name and the net (stage1_n1).
 proc kit_devices {cell {prefix ""} {map {}}} {
     global subckts
@@ -134,12 +135,16 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc square {layer x y size} {
+    set x [grid $x]
+    set y [grid $y]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Via1 with the wider metal1 end along the wire it lands on (x or y)
 proc via1 {x y along} {
+    set x [grid $x]
+    set y [grid $y]
     square via1 $x $y 0.26
     if {$along eq "x"} {
         rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -229,6 +234,35 @@ proc device_cell {generator params} {
     set entry [dict create cell $cell shapes $shapes bounds [bounds $body]]
     dict set generated $key $entry
     return $entry
+}
+
+# Terminals of a placed MOS: strips left to right, gate contact, guard pickup
+proc mos_terminals {entry x y} {
+    set shapes [dict get $entry shapes]
+    set strips {}
+    foreach item [layer_rects $shapes {ndiffc pdiffc}] {
+        lappend strips [shifted $item $x $y]
+    }
+    set strips [lsort -real -index 0 $strips]
+    set gate [shifted [bounds [layer_rects $shapes polycont]] $x $y]
+    set diff_bottom [lindex [bounds $strips] 1]
+    set guard {}
+    foreach item [layer_rects $shapes metal1] {
+        set item [shifted $item $x $y]
+        if {[lindex $item 3] < $diff_bottom} {lappend guard $item}
+    }
+    return [dict create strips $strips gate $gate guard [bounds $guard]]
+}
+
+# Gate contact up to metal2
+proc gate_via {gate} {
+    lassign $gate gx1 gy1 gx2 gy2
+    set gate_x [expr {($gx1 + $gx2) / 2.0}]
+    set gate_y [expr {($gy1 + $gy2) / 2.0}]
+    rect metal1 [expr {min($gx1 - 0.06, $gate_x - 0.2)}] [expr {$gate_y - 0.13}] \
+        [expr {max($gx2 + 0.06, $gate_x + 0.2)}] [expr {$gate_y + 0.13}]
+    via1 $gate_x $gate_y x
+    return [list $gate_x $gate_y]
 }
 
 # Place a generated device with its origin at (x, y)
