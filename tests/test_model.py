@@ -49,14 +49,14 @@ def test_time_constant_level_outside_the_supply_fails():
 
 def test_bank_units_of_the_c2_levels():
     unit = 0.206e-12
-    levels = [31, 34, 37, 40, 43, 47, 51, 55]
+    levels = [28, 30, 33, 36, 39, 42, 46, 50]
     fixed, segments = model.bank_units([level * unit for level in levels], unit)
-    assert fixed == pytest.approx(31)
-    assert segments == pytest.approx([3, 3, 3, 3, 4, 4, 4])
+    assert fixed == pytest.approx(28)
+    assert segments == pytest.approx([2, 3, 3, 3, 3, 4, 4])
 
 
 def test_bank_units_of_a_falling_bank_fail():
-    levels = [31, 34, 37, 36, 43, 47, 51, 55]
+    levels = [28, 30, 33, 32, 39, 42, 46, 50]
     with pytest.raises(MeasureError):
         model.bank_units([level * 1e-13 for level in levels], 1e-13)
 

@@ -85,8 +85,13 @@ def r2():
     return "\n".join(L) + "\n"
 
 # Unit counts of the capacitor banks (unit 10 um x 10 um, 0.206 pF typical)
-C2_LEVELS = [31, 34, 37, 40, 43, 47, 51, 55]
-C1_LEVELS = [70, 78, 86, 96, 106, 117, 129, 142]
+# The levels sit 1.3 steps below the first cut's, because the extracted banks
+# carry about 7 % more than their schematics and the slow and high-passive
+# corners need the lowest level. C2's counts keep its extracted levels within
+# 1.5 % of the series, where the fixed part gains more from its wiring than a
+# segment unit does. C1's totals with the photodiode follow C2's.
+C2_LEVELS = [28, 30, 33, 36, 39, 42, 46, 50]
+C1_LEVELS = [60, 66, 75, 84, 93, 102, 114, 126]
 
 def place_units(lines, number, count, top, bottom):
     """Append count MIM units between two nodes, numbered on from number."""

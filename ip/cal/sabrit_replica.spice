@@ -71,7 +71,7 @@ XRF4 f2 vrep vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 * Replica bank, C2's unit and unit counts
 * The top plate is on vrep. An open segment has its lower plate tied to vrep, so
 * it holds no charge and never floats.
-* Fixed part, 31 units
+* Fixed part, 28 units
 XCRF01 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRF02 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRF03 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -100,16 +100,12 @@ XCRF25 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRF26 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRF27 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRF28 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCRF29 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCRF30 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCRF31 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Segment 0, 3 units
+* Segment 0, 2 units
 XMSW0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE0 b0 tb0 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
 XCRS0a vrep b0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRS0b vrep b0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCRS0c vrep b0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Segment 1, 3 units
 XMSW1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
@@ -132,13 +128,12 @@ XCRS3a vrep b3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRS3b vrep b3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRS3c vrep b3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Segment 4, 4 units
+* Segment 4, 3 units
 XMSW4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMTIE4 b4 tb4 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
 XCRS4a vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRS4b vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCRS4c vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCRS4d vrep b4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Segment 5, 4 units
 XMSW5 b5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
@@ -232,7 +227,7 @@ XMPD dfoot pdb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 * vhalf reservoir, a copy of the replica bank
 * The comparator kicks both inputs down at each strobe. vhalf switches the same segments
 * as vrep, so the two carry equal capacitance at every code and corner and the kicks match.
-* Fixed part, 31 units
+* Fixed part, 28 units
 XCHF01 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHF02 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHF03 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -261,16 +256,12 @@ XCHF25 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHF26 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHF27 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHF28 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCHF29 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCHF30 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCHF31 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Segment 0, 3 units
+* Segment 0, 2 units
 XMHSW0 h0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMHTIE0 h0 tb0 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
 XCHS0a vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHS0b vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCHS0c vhalf h0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Segment 1, 3 units
 XMHSW1 h1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
@@ -293,13 +284,12 @@ XCHS3a vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHS3b vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHS3c vhalf h3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Segment 4, 4 units
+* Segment 4, 3 units
 XMHSW4 h4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
 XMHTIE4 h4 tb4 vhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the plate
 XCHS4a vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHS4b vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHS4c vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCHS4d vhalf h4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Segment 5, 4 units
 XMHSW5 h5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns with its segment
