@@ -50,6 +50,11 @@ set omega = 62831.853
 set worst_level = 0
 set worst_mismatch = 0
 
+* C2's unit counts at each code (C2_LEVELS in tools/gen_filter_banks.py)
+* C1 with the photodiode follows C2's level table, so C1 over C2, and with it
+* Q, holds at every code.
+compose c2_levels values 28 30 33 36 39 42 46 50
+
 * Measure every code at 10 kHz, driving xp and then xn
 * With one input driven, the current of the held input gives the capacitance
 * between the inputs, and the driven input's current that plus its own to
@@ -75,8 +80,8 @@ foreach code 0 1 2 3 4 5 6 7
     set first = "$&differential"
   end
 
-  * Compare the level with the geometric series and keep the worst figures
-  let level_error = 100 * (differential / $first / 1.0845^$code - 1)
+  * Compare the level with C2's and keep the worst figures
+  let level_error = 100 * (differential / $first / (c2_levels[$code] / c2_levels[0]) - 1)
   let mismatch = 100 * abs($to_ground_p - to_ground_n) / max($to_ground_p, to_ground_n)
   if abs(level_error) > abs($worst_level)
     set worst_level = "$&level_error"

@@ -7,20 +7,24 @@ set devices [kit_devices sabrit_c1_bank]
 set ports [dict get $subckts sabrit_c1_bank ports]
 
 # Array plan
-# The inner array is 12 x 12 units inside a ring of dummy units. Each segment
-# fills the left part of its rows, split as evenly as its count allows, and the
-# fixed part fills the right part of every row from the top. Slots left over
-# are dummies.
-set columns 12
-set rows 12
-set segment_rows {0 {1} 1 {2} 2 {3 4} 3 {5 6} 4 {7 8} 5 {9 10} 6 {11 12}}
+# The inner array is 14 x 9 units inside a ring of dummy units, with no spare
+# slot. Each segment fills the left part of its rows, split as evenly as its
+# count allows, and the fixed part fills the rest of every row. Every part is
+# a checkerboard of the two orientations, so the ring, the other parts and the
+# ends of the tracks see both plates of a part about equally often.
+set columns 14
+set rows 9
+set segment_rows {0 {1} 1 {2} 2 {3} 3 {4} 4 {5} 5 {6 7} 6 {8 9}}
 
 # Unit pitch
-# Magic keeps a MIM's top plate 1.34 um from any metal3 that is not its own
-# plate, and the plate reaches 1.66 um past the top plate on the side of its
-# bottom-plate via strip. The x pitch also leaves room for the top plate's
-# via4 pad left of its contact, 0.42 um from the strip pad of the unit before.
-set pitch_x 13.4
+# Units are mirrored in pairs, so neighbours face each other either with their
+# top plates or with their bottom-plate strips. Magic keeps a MIM's top plate
+# 1.34 um from any metal3 that is not its own plate, which sets the pitch where
+# the top plates meet. Where the strips meet, the 0.4 um spacing of wide
+# metal3 does, and each strip's via4 pad is kept flush with its outer edge so
+# the pads stay 0.3 um off the neighbour's strip.
+set pitch_plates 13.0
+set pitch_strips 12.3
 set pitch_y 11.6
 
 # Metal5 tracks of an inner row, above and below its centre
@@ -81,24 +85,58 @@ foreach name [lsort -dictionary [dict keys $devices]] {
     }
 }
 
-# Interleave the two orientations of every part
-proc interleave {members} {
+# Mirrored columns
+# Even columns are mirrored. The two units of a pair (an odd column and the
+# even one after it) meet at their strips, and neighbouring pairs, like the
+# ring columns and the pairs beside them, meet at their top plates.
+proc mirrored {column} {
+    return [expr {$column % 2 == 0}]
+}
+
+proc unit_x {column} {
+    global pitch_plates pitch_strips
+    return [expr {(($column + 1) / 2) * $pitch_plates + ($column / 2) * $pitch_strips}]
+}
+
+proc unit_y {row} {global pitch_y; return [expr {-$row * $pitch_y}]}
+
+# Place a part's units as a checkerboard of the two orientations
+# The phase whose forward slots match the part's forward units is taken. A
+# part that fits neither phase (a schematic with every unit one way round)
+# puts its spare units in the slots left over, so the layout still follows
+# the schematic.
+proc checkerboard {cells members} {
+    global slots
     set forward {}
     set reverse {}
     foreach member $members {
         if {[lindex $member 3]} {lappend forward $member} else {lappend reverse $member}
     }
-    set order {}
-    while {[llength $forward] || [llength $reverse]} {
-        foreach list {forward reverse} {
-            upvar 0 $list queue
-            if {[llength $queue]} {
-                lappend order [lindex $queue 0]
-                set queue [lrange $queue 1 end]
-            }
+    set best ""
+    foreach phase {0 1} {
+        set count 0
+        foreach cell $cells {
+            lassign $cell row column
+            if {($row + $column + $phase) % 2 == 0} {incr count}
+        }
+        set miss [expr {abs($count - [llength $forward])}]
+        if {$best eq "" || $miss < [lindex $best 1]} {set best [list $phase $miss]}
+    }
+    set phase [lindex $best 0]
+    set spare_cells {}
+    foreach cell $cells {
+        lassign $cell row column
+        set queue [expr {($row + $column + $phase) % 2 == 0 ? "forward" : "reverse"}]
+        if {[llength [set $queue]]} {
+            dict set slots $row $column [lrange [lindex [set $queue] 0] 0 2]
+            set $queue [lrange [set $queue] 1 end]
+        } else {
+            lappend spare_cells $cell
         }
     }
-    return $order
+    foreach cell $spare_cells member [concat $forward $reverse] {
+        dict set slots {*}$cell [lrange $member 0 2]
+    }
 }
 
 # Fill the inner array
@@ -109,34 +147,36 @@ if {[lsort [dict keys $segment_rows]] ne [lsort [lsearch -all -inline -not [dict
 set slots [dict create]
 set row_left [dict create]
 foreach {segment segment_row_list} $segment_rows {
-    set members [interleave [dict get $units $segment]]
-    set count [llength $members]
+    set count [llength [dict get $units $segment]]
     set remaining [llength $segment_row_list]
+    set cells {}
     foreach row $segment_row_list {
         set size [expr {($count + $remaining - 1) / $remaining}]
         if {$size > $columns} {error "segment $segment does not fit its rows"}
         for {set column 1} {$column <= $size} {incr column} {
-            dict set slots $row $column [lrange [lindex $members 0] 0 2]
-            set members [lrange $members 1 end]
+            lappend cells [list $row $column]
         }
         dict set row_left $row $size
         incr count -$size
         incr remaining -1
     }
+    checkerboard $cells [dict get $units $segment]
 }
-set members [interleave [dict get $units fixed]]
+set cells {}
 for {set row 1} {$row <= $rows} {incr row} {
     if {![dict exists $row_left $row]} {dict set row_left $row 0}
     for {set column [expr {[dict get $row_left $row] + 1}]} {$column <= $columns} {incr column} {
-        if {[llength $members]} {
-            dict set slots $row $column [lrange [lindex $members 0] 0 2]
-            set members [lrange $members 1 end]
-        } else {
-            dict set slots $row $column dummy
-        }
+        lappend cells [list $row $column]
     }
 }
-if {[llength $members]} {error "the fixed part overflows the array by [llength $members] units"}
+set fixed [dict get $units fixed]
+if {[llength $fixed] > [llength $cells]} {
+    error "the fixed part overflows the array by [expr {[llength $fixed] - [llength $cells]}] units"
+}
+foreach cell [lrange $cells [llength $fixed] end] {
+    dict set slots {*}$cell dummy
+}
+checkerboard [lrange $cells 0 [expr {[llength $fixed] - 1}]] $fixed
 
 # Check every schematic unit was placed once
 set placed {}
@@ -163,12 +203,32 @@ foreach item [layer_rects $unit_shapes metal4] {
     if {[lindex $item 0] > $contact_x2} {lappend strip $item}
 }
 lassign [bounds $strip] strip_x1 strip_y1 strip_x2 strip_y2
-set strip_x [expr {($strip_x1 + $strip_x2) / 2.0}]
+set strip_pad_x [expr {$strip_x2 - $via4_size / 2.0}]
 set capm_pad_x [expr {$contact_x1 - $via4_size / 2.0}]
 set contact_x [expr {($contact_x1 + $contact_x2) / 2.0}]
 
-proc unit_x {column} {global pitch_x; return [expr {$column * $pitch_x}]}
-proc unit_y {row} {global pitch_y; return [expr {-$row * $pitch_y}]}
+# Place a unit, mirrored about its origin in the even columns
+proc place_unit {entry name column row} {
+    set x [grid [unit_x $column]]
+    set y [grid [unit_y $row]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {[mirrored $column]} {
+        getcell [dict get $entry cell] h child 0 0
+    } else {
+        getcell [dict get $entry cell] child 0 0
+    }
+    identify $name
+}
+
+# x of a point of the unit in a column, and of an interval as {left right}
+proc at {column offset} {
+    set sign [expr {[mirrored $column] ? -1 : 1}]
+    return [expr {[unit_x $column] + $sign * $offset}]
+}
+
+proc span {column offset1 offset2} {
+    return [lsort -real [list [at $column $offset1] [at $column $offset2]]]
+}
 
 # Via from metal4 to metal5, with the metal5 cover it needs
 proc via4 {x y} {
@@ -190,37 +250,49 @@ set vias [dict create]
 set ring [expr {$columns + 1}]
 for {set row 0} {$row <= $rows + 1} {incr row} {
     for {set column 0} {$column <= $columns + 1} {incr column} {
-        set x [unit_x $column]
         set y [unit_y $row]
-        place $unit c[incr serial] $x $y
+        place_unit $unit c[incr serial] $column $row
         set inner [expr {$row >= 1 && $row <= $rows && $column >= 1 && $column <= $columns}]
         set slot [expr {$inner ? [dict get $slots $row $column] : "dummy"}]
         if {$slot eq "dummy"} {
             # Tie the plates together and to the next dummy right and below
-            rect metal4 [expr {$x + $contact_x2 - 0.1}] [expr {$y - 0.5}] [expr {$x + $strip_x1 + 0.1}] [expr {$y + 0.5}]
+            lassign [span $column [expr {$contact_x2 - 0.1}] [expr {$strip_x1 + 0.1}]] x1 x2
+            rect metal4 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
             set right_dummy [expr {$column <= $columns && ($row == 0 || $row == $rows + 1 || $column == $columns \
                 || [dict get $slots $row [expr {$column + 1}]] eq "dummy")}]
             if {$right_dummy} {
-                rect metal4 [expr {$x + $strip_x2 - 0.1}] [expr {$y - 0.5}] \
-                    [expr {[unit_x [expr {$column + 1}]] + $contact_x1 + 0.1}] [expr {$y + 0.5}]
+                set next [expr {$column + 1}]
+                set x1 [expr {max([at $column $contact_x1], [at $column $strip_x2]) - 0.1}]
+                set x2 [expr {min([at $next $contact_x1], [at $next $strip_x2]) + 0.1}]
+                rect metal4 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
             }
             if {($column == 0 || $column == $columns + 1) && $row <= $rows} {
-                rect metal4 [expr {$x + $contact_x - 0.6}] [expr {[unit_y [expr {$row + 1}]] + $contact_y2 - 0.1}] \
-                    [expr {$x + $contact_x + 0.6}] [expr {$y + $contact_y1 + 0.1}]
+                set x [at $column $contact_x]
+                rect metal4 [expr {$x - 0.6}] [expr {[unit_y [expr {$row + 1}]] + $contact_y2 - 0.1}] \
+                    [expr {$x + 0.6}] [expr {$y + $contact_y1 + 0.1}]
             }
             continue
         }
         lassign $slot name capm_net strip_net
-        dict lappend vias $row [list $capm_net [expr {$x + $capm_pad_x}] $column capm]
-        dict lappend vias $row [list $strip_net [expr {$x + $strip_x}] $column strip]
+        dict lappend vias $row [list $capm_net [at $column $capm_pad_x] $column capm]
+        dict lappend vias $row [list $strip_net [at $column $strip_pad_x] $column strip]
     }
 }
 
 # Assign tracks
-# The two parts of a row share its two tracks. Where the parts meet, the left
-# part's last strip pad and the right part's first top-plate pad are only a
-# few um apart, so the right part puts that net on the other track.
+# A segment's plates swap tracks from one of its rows to the next. The two
+# parts of a row share its two tracks. Where the parts meet, the left part's
+# last pad and the right part's first pad are under 1 um apart, so the right
+# part puts its first net on the other track.
 set tracks [dict create]
+set segment_of_row [dict create]
+foreach {segment segment_row_list} $segment_rows {
+    set index 0
+    foreach row $segment_row_list {
+        dict set segment_of_row $row [list $segment $index]
+        incr index
+    }
+}
 for {set row 1} {$row <= $rows} {incr row} {
     set left [dict get $row_left $row]
     set y [unit_y $row]
@@ -228,37 +300,40 @@ for {set row 1} {$row <= $rows} {incr row} {
     set lower [expr {$y - $track_offset}]
     set left_nets {}
     set right_nets {}
+    set last_left {}
+    set first_right {}
     foreach via [dict get $vias $row] {
         lassign $via net x column kind
-        if {$column <= $left} {lappend left_nets $net} else {lappend right_nets $net}
+        if {$column <= $left} {
+            lappend left_nets $net
+            if {![llength $last_left] || $x > [lindex $last_left 1]} {set last_left [list $net $x]}
+        } else {
+            lappend right_nets $net
+            if {![llength $first_right] || $x < [lindex $first_right 1]} {set first_right [list $net $x]}
+        }
     }
     set left_nets [lsort -unique $left_nets]
     set right_nets [lsort -unique $right_nets]
+    if {[llength $left_nets] ni {0 2} || [llength $right_nets] ni {0 2}} {
+        error "row $row holds a part with other than two nets"
+    }
     if {[llength $left_nets] == 2} {
-        set first [expr {$row % 2 ? [lindex $left_nets 1] : [lindex $left_nets 0]}]
+        lassign [dict get $segment_of_row $row] segment index
+        set first [expr {$index % 2 ? "bot$segment" : "top$segment"}]
         dict set tracks $row left $first $upper
-        dict set tracks $row left [lindex [lsearch -all -inline -not $left_nets $first] 0] $lower
+        dict set tracks $row left [lsearch -inline -not $left_nets $first] $lower
     }
     if {[llength $right_nets] == 2} {
-        set order [lsort -decreasing $right_nets]
+        set first [lindex $first_right 0]
+        set other [lsearch -inline -not $right_nets $first]
         if {$left > 0} {
-            set last_strip ""
-            set first_capm ""
-            foreach via [dict get $vias $row] {
-                lassign $via net x column kind
-                if {$column == $left && $kind eq "strip"} {set last_strip $net}
-                if {$column == $left + 1 && $kind eq "capm"} {set first_capm $net}
-            }
-            set last_track [expr {[dict get $tracks $row left $last_strip] == $upper ? "upper" : "lower"}]
-            set order [expr {$last_track eq "upper" \
-                ? [list [lsearch -inline -not $right_nets $first_capm] $first_capm] \
-                : [list $first_capm [lsearch -inline -not $right_nets $first_capm]]}]
+            set last_y [dict get $tracks $row left [lindex $last_left 0]]
+            set order [expr {$last_y == $upper ? [list $other $first] : [list $first $other]}]
+        } else {
+            set order [lsort -decreasing $right_nets]
         }
         dict set tracks $row right [lindex $order 0] $upper
         dict set tracks $row right [lindex $order 1] $lower
-    }
-    if {[llength $left_nets] ni {0 2} || [llength $right_nets] ni {0 2}} {
-        error "row $row holds a part with other than two nets"
     }
 }
 
@@ -352,8 +427,8 @@ for {set row 1} {$row <= $rows} {incr row} {
 # ring columns.
 for {set row -1} {$row <= $rows} {incr row} {
     set y [expr {([unit_y $row] + [unit_y [expr {$row + 1}]]) / 2.0}]
-    set x1 [expr {[unit_x 0] + $contact_x}]
-    set x2 [expr {[unit_x $ring] + $contact_x}]
+    set x1 [at 0 $contact_x]
+    set x2 [at $ring $contact_x]
     rect metal5 [expr {$x1 - 0.8}] [expr {$y - $track_width / 2.0}] [expr {$x2 + 0.8}] [expr {$y + $track_width / 2.0}]
     foreach x [list $x1 $x2] {
         via4 $x $y
@@ -608,17 +683,28 @@ foreach segment [lsort -integer [dict keys $switches]] {
 
 # Run the metal4 columns from the array's tracks to the switch rows
 # Every segment uses the same pair of columns, so their spans must not meet.
+# Both columns of a segment span the points of both its plates, so the two
+# plates carry equal lengths of column beside the shields.
 for {set row 1} {$row <= $rows} {incr row} {
     if {![dict exists $tracks $row left]} continue
     dict for {net y} [dict get $tracks $row left] {
         dict lappend column_spans [dict get $segment_columns $net] [list $net $y]
     }
 }
+set segment_points [dict create]
+dict for {column points} $column_spans {
+    foreach point $points {
+        lassign $point net y
+        regexp {\d+$} $net segment
+        dict lappend segment_points $segment $y
+    }
+}
 dict for {column points} $column_spans {
     set spans [dict create]
     foreach point $points {
         lassign $point net y
-        dict lappend spans $net $y
+        regexp {\d+$} $net segment
+        dict set spans $net [dict get $segment_points $segment]
     }
     set intervals {}
     dict for {net ys} $spans {
