@@ -226,3 +226,70 @@ covered by a run, listed below.
        code.
    * - The CI budget
      - The whole CI run quoted in the README, with its time on 8 cores.
+
+Review of the leaf layouts and the ambient-light cancellation DAC
+-----------------------------------------------------------------
+
+The plan's sections on the layout of the filter and the calibration path and on the ambient-light
+cancellation DAC were read against the specification and the rest of the plan. Nothing was
+simulated in that reading. Finding 21 came from reading the first circuit's replica netlist at the
+same time, with one MIM unit of each size extracted in Magic. The DAC is not built yet, so
+findings 17 to 19 stand in the pending list until its rows run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - A code change of the DAC cannot settle in 5 µs when every unit hangs on one filtered gate
+       line. Stepping from 0 to 200 moves several picofarads of gate charge onto it, 5 to 50 LSB,
+       which decays with the filter's time constant (0.26 to 0.62 ms to 1 LSB).
+     - high
+     - The units are switched at their drains. The logic takes the code on one clock edge after
+       alc_load and closes a switch across the filter's resistor for 32 cycles, so the line
+       settles through the reference diode.
+     - The DAC's settling row from alc_load for 0 → 200 and 127 ↔ 128 at every corner with the
+       logic through d_cosim, and the logic bench's check of the load and the bypass time. Not
+       built yet (pending).
+   * - 18
+     - The residual after the nearest code is not 0.5 µA. A step 10% wide with +0.5 LSB of DNL at
+       the MSB is 1.65 µA wide, which leaves 0.83 µA (41 mV at gain code 4) in its middle.
+     - medium
+     - The residual budget is half the largest step that the DAC's budget allows (about
+       0.85 µA), and the IMD3 row with ambient sets the ambient in the middle of that step near
+       200 µA.
+     - The residual and IMD3-with-ambient rows at every corner. Not built yet (pending).
+   * - 19
+     - A noise bound of gm/Id ≤ 5 is twice too strict and costs the sink its headroom: the unit
+       pinches off near 0.31 V, so the sink runs 2.4% low and misses sink against source by
+       about 6 µA at full scale.
+     - medium
+     - Units at gm/Id ≈ 7, flat from 0.3 V, with the sink's headroom taken from the measured
+       trip point at each corner less the common-mode shift and the switch.
+     - The sink-against-source, DNL and noise-at-full-scale rows at every corner. Not built yet
+       (pending).
+   * - 20
+     - The six leaves do not fit 55,000 µm². The dummy rings turn about 300 MIM units into about
+       428 slots, and the resistors, switches and comparator bring the total to 62,000 to
+       64,000 µm².
+     - medium
+     - The budget is restated as 65,000 µm² from the slot count. One shared MIM array for C1, C2
+       and the replica was not taken, because it merges four leaves and their benches.
+     - The area figure of each leaf from its sign-off, summed in the README. The drawn leaves
+       come to more than the budget, and the README says by how much and why.
+   * - 21
+     - The replica was not built from C2's capacitor unit: its fixed part was four 27.63 µm
+       squares and its segments 16.00 to 20.45 µm squares. An edge shift of the MIM moves those
+       against the 10 µm unit by 0.26% for every 10 nm, which no corner varies on its own.
+     - medium
+     - The replica's bank and its vhalf reservoir are copies of C2 in the 10 µm unit with C2's
+       counts, and the half step is in the charge string (53¾ units). Both are drawn on C2's unit
+       cell and pitch.
+     - Rows bandwidth, peaking and calibrated_code at every corner and the mismatch rows at slow,
+       with every block extracted; the replica's own row replica_at_vhalf; the replica_match
+       bench of the model's records.

@@ -140,6 +140,27 @@ Replica not built from the filter's capacitor unit
    and 0.989 MHz at fast; ``signoff sim signoff/sabrit.toml cal --corner tt,slow,fast --samples
    0``).
 
+Bank range too high once every block was extracted
+   With every analog block extracted, C2 and the replica each carried about 7% more than their
+   schematics (4.6% of it between the MIM plates, which every unit has, the rest wiring and the
+   open segments' plates), so they still tracked within about 0.5%. The
+   search followed at tt and fast (code 2 and 0.991 MHz, code 5 and 0.998 MHz, against code 3 and
+   0.981 MHz, code 6 and 0.989 MHz with the core alone extracted), a move of +1.0%, inside the
+   ±1.5% that the calibration budget gives the amplifier, switches and wiring, so the charge
+   string was left as it is. The low corners had nowhere to go. Slow stayed at code 0 and fell to
+   0.945 MHz, and the crossing fast_high_passives fell from 0.943 to 0.884 MHz, 0.4% above the
+   row's 0.88 MHz (``signoff sim signoff/sabrit.toml cal --corner tt,slow,fast --samples 0`` and
+   ``signoff sim crossings/sabrit_crossings.toml cal --corner fast_high_passives --samples 0``).
+   The levels of C1, C2 and the replica were moved down. One step down (C2 from 29 to 51 units)
+   brought fast_high_passives back to 0.945 MHz, but the extracted C2 then missed its level row
+   (2.3% against 2%), because the fixed part gains about 3.7% more per unit from its wiring than
+   a segment unit does and 31/29 already sits 1.4% under the series. C2 is now 28 to 50 units (the
+   counts that keep the extracted levels within 1.5% of the series), C1 is 60 to 126 units so that
+   C1 with the photodiode follows C2, and the replica copies C2. The range is then about 1.3 steps
+   lower than the first cut's. With these levels the same runs gave code 3 and 1.018 MHz at tt,
+   code 1 and 0.977 MHz at slow, code 6 and 1.020 MHz at fast, and code 0 and 0.978 MHz at
+   fast_high_passives.
+
 Testbenches
 -----------
 
