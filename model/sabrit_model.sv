@@ -20,20 +20,21 @@ module sabrit_model (
   localparam real VREP_STEP_NS = 5.0;  // waveform update while charging
 
   // Supply
-  // Every default below is the fit at the typical corner, except the divider
-  // ratio, which stays exactly half so that the decision thresholds are round.
+  // Every default below is the fit at the typical corner with every analog block
+  // extracted, except the divider ratio, which stays exactly half so that the
+  // decision thresholds are round.
   real vdd = 1.8;  // V
 
   // Resistors
   real r_unit_ohm = 2500.4;  // res_high_po unit, w 1.41 l 9.65, Ohm
-  real r3_switch_fraction = 0.00385;  // tap switch on-resistance over R3, 1
+  real r3_switch_fraction = 0.00392;  // tap switch on-resistance over R3, 1
 
   // Capacitor banks in MIM units
   real c_unit_f = 0.20605e-12;  // MIM unit, 10 um x 10 um, F
-  real c1_fixed_units = 70.18;  // differential, x+ to x-, units
-  real c1_segment_units[7] = '{8.07, 8.07, 10.07, 10.07, 11.07, 12.07, 13.07};  // units
-  real c2_fixed_units = 31.0;  // g to out, each side, units
-  real c2_segment_units[7] = '{3.0, 3.0, 3.0, 3.0, 4.0, 4.0, 4.0};  // units
+  real c1_fixed_units = 65.75;  // differential, x+ to x-, units
+  real c1_segment_units[7] = '{6.58, 9.79, 9.83, 9.83, 9.83, 13.08, 13.10};  // units
+  real c2_fixed_units = 30.21;  // g to out, each side, units
+  real c2_segment_units[7] = '{2.09, 3.13, 3.13, 3.13, 3.13, 4.17, 4.17};  // units
   real c_photodiode_f = 5.0e-12;  // across inp and inn, F
   real c_wire_x_f = 60.0e-15;  // x to ground, each side, F
 
@@ -43,7 +44,7 @@ module sabrit_model (
 
   // Replica time constant at each code
   real replica_fitted_tau_s[8] = '{  // s
-      0.8843e-6, 0.9575e-6, 1.0370e-6, 1.1314e-6, 1.2166e-6, 1.3179e-6, 1.4279e-6, 1.5472e-6
+      0.8732e-6, 0.9304e-6, 1.0154e-6, 1.1130e-6, 1.1870e-6, 1.2728e-6, 1.3865e-6, 1.5002e-6
   };
 
   // Half-supply divider

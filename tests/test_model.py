@@ -177,10 +177,10 @@ def test_model_matches_the_ideal_filter(testbench, monkeypatch, tmp_path):
     bandwidth = model.read_figures(output, ["model_bw_code3_mhz"])["model_bw_code3_mhz"] * 1e6
 
     r_unit, c_unit = 2500.4, 0.20605e-12
-    r3 = 10 * r_unit * 1.00385
+    r3 = 10 * r_unit * 1.00392
     r2 = r_unit
-    c1 = (70.18 + 8.07 + 8.07 + 10.07) * c_unit + 5e-12
-    c2 = 40 * c_unit
+    c1 = (65.75 + 6.58 + 9.79 + 9.83) * c_unit + 5e-12
+    c2 = (30.21 + 2.09 + 3.13 + 3.13) * c_unit
     f0 = 1 / (2 * math.pi * math.sqrt(2 * c1 * c2 * r2 * r3))
     q = math.sqrt(2 * c1 * r2 * r3 / c2) / (r2 + r3)
     assert bandwidth == pytest.approx(f0 * butterworth_ratio(q), rel=1e-4)
