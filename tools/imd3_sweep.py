@@ -46,9 +46,15 @@ def run_sweep(out, corners):
     print("imd3_sweep: " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, check=False)
     sys.stdout.write(result.stdout)
+
+    # The largest tones are meant to miss the IMD3 rows, and signoff sim then
+    # exits with 1. A run that failed leaves no figures, which parse() refuses.
     if result.returncode != 0:
         sys.stderr.write(result.stderr)
-        raise SystemExit(f"imd3_sweep: signoff sim exited with {result.returncode}")
+        if result.returncode != 1 or "missed" not in result.stdout:
+            raise SystemExit(f"imd3_sweep: signoff sim exited with {result.returncode}")
+        print("imd3_sweep: signoff sim exited with 1 because some tone amplitudes missed a row",
+              flush=True)
     return command, result.stdout
 
 
