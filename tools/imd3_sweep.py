@@ -122,12 +122,13 @@ def write_table(out, corner, runs, kind):
 
 
 def source_commit():
-    """Commit of the sources, marked when the tree holds changes beyond the generated record."""
+    """Commit of the sources, marked when the tree holds changes beyond the documents."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
     changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                              capture_output=True, text=True, check=True).stdout.split("\n")
-    changed = [line for line in changes if line.strip() and not line.endswith(DOC)]
+    changed = [line for line in changes if line.strip()
+               and not line[3:].startswith("doc/") and not line.endswith(".md")]
     return commit + (" with uncommitted changes" if changed else "")
 
 
