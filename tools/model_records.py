@@ -80,15 +80,15 @@ def sample_figures(folder, bench, log_name, names):
 
 
 def source_commit():
-    """The commit that the runs were made on, and whether the tree differed from it."""
+    """The commit that the runs were made on, and whether its sources differed from it."""
     def git(*arguments):
         result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=False)
         if result.returncode != 0:
             raise RecordError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
     commit = git("rev-parse", "--short", "HEAD")
-    changed = [line for line in git("status", "--porcelain").splitlines()
-               if not line.endswith("doc/model_records.rst")]
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+               if not line[3:].startswith("doc/") and not line.endswith(".md")]
     return commit + (" with uncommitted changes" if changed else "")
 
 
