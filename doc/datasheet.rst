@@ -142,8 +142,8 @@ The replica does not depend on the gain code, so you can set or change the gain 
 without calibrating again. Only gain code 4 is held to the specification's bandwidth and peaking.
 The lower gain codes have a wider bandwidth with some peaking and the higher ones a narrower
 bandwidth, as the table below shows. It comes from .ac at the typical corner and capacitor code 3
-in the run ``build/datasheet/responses/spec/datasheet_ac/tt`` of ``make datasheet``, with the
-extracted core and the other blocks as schematics.
+in the run ``build/datasheet/responses/spec/datasheet_ac/tt`` of ``make datasheet``, with every
+analog block from its extracted layout.
 
 .. list-table:: Gain codes at the typical corner
    :header-rows: 1
@@ -155,35 +155,35 @@ extracted core and the other blocks as schematics.
      - Peaking
    * - 0
      - 86.05 dBΩ
-     - 1.881 MHz
-     - 1.61 dB
+     - 1.947 MHz
+     - 1.63 dB
    * - 1
      - 87.99 dBΩ
-     - 1.633 MHz
-     - 1.19 dB
+     - 1.692 MHz
+     - 1.21 dB
    * - 2
      - 90.04 dBΩ
-     - 1.393 MHz
-     - 0.75 dB
+     - 1.443 MHz
+     - 0.77 dB
    * - 3
      - 92.07 dBΩ
-     - 1.174 MHz
-     - 0.37 dB
+     - 1.217 MHz
+     - 0.38 dB
    * - 4
      - 94.01 dBΩ
-     - 0.981 MHz
-     - 0.09 dB
+     - 1.018 MHz
+     - 0.10 dB
    * - 5
      - 96.06 dBΩ
-     - 0.796 MHz
+     - 0.825 MHz
      - 0.00 dB
    * - 6
      - 98.09 dBΩ
-     - 0.631 MHz
+     - 0.655 MHz
      - 0.00 dB
    * - 7
      - 100.03 dBΩ
-     - 0.496 MHz
+     - 0.515 MHz
      - 0.00 dB
 
 .. figure:: datasheet_calibration_search.png
@@ -437,6 +437,30 @@ Typical curves
 
    IMD3 against the amplitude of each tone at the slow corner, tones at 200 and 360 kHz.
 
+The output range for the specification's −60 dBc depends on the corner, because the output
+stage has the least headroom at the fast corner. The table gives the largest differential
+output of each tone at which the worse third-order product stays at −60 dBc, interpolated in dB
+between the two tone amplitudes on either side of the limit in the sweep of ``make imd3-sweep``
+(IMD3 against amplitude, which lists every run). Every analog block is simulated from its
+extracted layout.
+
+.. list-table:: Largest output for −60 dBc, gain code 4
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - IMD3 at 0.5 Vpp each tone
+     - Largest output, each tone
+   * - slow (ss, 1.71 V, −20 °C)
+     - −97.5 dBc
+     - 1.15 Vpp
+   * - typical (tt, 1.8 V, 27 °C)
+     - −88.2 dBc
+     - 1.00 Vpp
+   * - fast (ff, 1.89 V, 85 °C)
+     - −70.7 dBc
+     - 0.67 Vpp
+
 .. figure:: sabrit_core_layout.png
    :width: 640
 
@@ -445,10 +469,11 @@ Typical curves
 How the figures were made
 -------------------------
 
-Every figure on transistors comes from ngspice with SKY130's models. The amplifier core is its
-extracted layout, with capacitance only. The filter banks, the replica, the comparator and the
-kit's standard cells of the top level are schematics with junction areas and estimated wire
-loads, because they are not drawn yet. The search logic runs in Icarus through d_cosim during
+Every figure on transistors comes from ngspice with SKY130's models. Every analog block (the
+amplifier core, the gain bank, R2, both capacitor banks, the replica with its divider and the
+comparator) is its extracted layout, with capacitance only. The kit's standard cells of the top
+level are schematics with junction areas, and the wires between the blocks are the top level's
+estimates until the blocks are joined in one layout. The search logic runs in Icarus through d_cosim during
 the calibration. The corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −20 °C, high resistors and
 capacitors) and fast (ff, 1.89 V, 85 °C, low resistors and capacitors). Noise comes from .noise
 with the calibration path powered down, because ngspice has no periodic noise analysis. The

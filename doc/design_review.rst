@@ -173,10 +173,11 @@ was simulated in that reading. The findings are numbered on from the first table
      - medium
      - The fault that must move the model changes C2 by at least 20% at codes 0, 3 and 6 in a way
        that the fit sees, and its shift is computed before it is planted.
-     - The planted fault ``c2_fixed_part``, a C2 bank that starts at 20 units instead of 31 (35%,
-       28% and 22% less C2 at codes 0, 3 and 6), on row model_bw_mhz. Its shift was computed on
-       the fitted model and then measured on a patched copy: 1.281 MHz at tt, 1.424 MHz at slow
-       and 1.217 MHz at fast, all above 1.12 MHz.
+     - The planted fault ``c2_fixed_part``, a C2 bank that starts at 17 units instead of 28 (39%,
+       31% and 24% less C2 at codes 0, 3 and 6), on row model_bw_mhz. Its shift was computed on
+       the fitted model before it was planted: 1.499 MHz at slow, 1.341 MHz at tt and 1.262 MHz
+       at fast, all above 1.12 MHz. The first cut's bank started at 31 units and its fault at
+       20.
    * - 15
      - The model cannot give IMD3 over amplitude, because its amplifier is linear, and a mismatch
        spread on it would hold rounding alone.

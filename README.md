@@ -26,14 +26,15 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 
 ## Blocks
 
-| Block | File | What it holds |
+| Block | Schematic and layout | What it holds |
 |---|---|---|
-| sabrit_core | ip/core/sabrit_core.spice, drawn by layout/sabrit_core.tcl | Amplifier, inverter common-mode networks, output common-mode loop, header bias |
-| sabrit_gain_bank | ip/filter/sabrit_gain_bank.spice | R3 tap string of one side, codes 0 to 7 |
-| sabrit_r2 | ip/filter/sabrit_r2.spice | R2 of one side, four resistor units |
-| sabrit_c1_bank, sabrit_c2_bank | ip/filter/ | Geometric MIM banks, a fixed part and seven thermometer segments |
-| sabrit_replica | ip/cal/sabrit_replica.spice | Replica RC, charge and discharge switches, VDD/2 divider with a reservoir that copies the replica bank |
-| sabrit_comparator | ip/cal/sabrit_comparator.spice | StrongARM comparator with SR latch |
+| sabrit_core | ip/core/sabrit_core.spice, layout/sabrit_core.tcl | Amplifier, inverter common-mode networks, output common-mode loop, header bias |
+| sabrit_gain_bank | ip/filter/sabrit_gain_bank.spice, layout/sabrit_gain_bank.tcl | R3 tap string of one side, codes 0 to 7 |
+| sabrit_r2 | ip/filter/sabrit_r2.spice, layout/sabrit_r2.tcl | R2 of one side, four resistor units |
+| sabrit_c1_bank | ip/filter/sabrit_c1_bank.spice, layout/sabrit_c1_bank.tcl | Input capacitor bank, a fixed part and seven thermometer segments of the 10 µm MIM unit, switched on both plates |
+| sabrit_c2_bank | ip/filter/sabrit_c2_bank.spice, layout/sabrit_c2_bank.tcl | Feedback capacitor bank of one side, the same unit, switched on the g side |
+| sabrit_replica | ip/cal/sabrit_replica.spice, layout/sabrit_replica.tcl | Replica of C2's bank with its charge string, charge and discharge switches, VDD/2 divider with a reservoir that copies the replica bank |
+| sabrit_comparator | ip/cal/sabrit_comparator.spice, layout/sabrit_comparator.tcl | StrongARM comparator with SR latch |
 | sabrit_top | ip/sabrit_top.spice | Analog top level with the gain decoder and switch drivers in kit standard cells |
 | sabrit_cal | rtl/sabrit_cal.sv, rtl/sabrit_reset_sync.sv | Successive-approximation search, reset synchroniser, thermometer decoder, power-down and clock gating |
 | sabrit_model | model/sabrit_model.sv | Real-number model of the filter, replica, comparator and supply current, fitted at each corner by the model bench |
@@ -58,7 +59,7 @@ Run the tests and the whole sign-off:
 bash .ci/run
 ```
 
-`make check` builds the core's layout, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the amplifier core into `build/layout/sabrit_core.gds`, and `make layout-png` renders it into `doc/sabrit_core_layout.png`.
+`make check` draws every analog block, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the seven analog blocks into `build/layout/CELL.gds`, and `make layout-png` renders each into `doc/CELL_layout.png`.
 
 `make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute). Two more records run on the model and are kept in Records on the model: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
 
