@@ -201,16 +201,15 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run, ``bash .ci/run`` on a clean clone of
-commit 2cb8df0 on 2026-12-23 with signoff 1.6c (reports ``build/signoff/sabrit/report.json`` and
-``build/signoff/sabrit_core/report.json``). Minimum and maximum are taken over the tt, slow and
-fast corners, and typical is the tt corner. Where a row runs at fewer corners, its conditions
-say so. In the source column, extracted core means the amplifier core's extracted layout with
-the filter banks, the replica, the comparator and the kit's standard cells as schematics.
-Schematic means the block's schematic alone, model means the real-number model fitted at each
-corner, and routed layout means the search logic after the OpenROAD flow, with the flow's own
-extraction. A figure that no row holds at its corner, such as the supply current at slow and
-fast or the calibration time, is taken from the same run's bench log
-(``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
+commit eaa139d on 2026-12-23 with signoff 1.6c (reports ``build/signoff/sabrit/report.json`` and
+``build/signoff/CELL/report.json`` for each drawn block). Minimum and maximum are taken over the
+tt, slow and fast corners, and typical is the tt corner. Where a row runs at fewer corners, its
+conditions say so. In the source column, extracted means that every analog block is simulated
+from its extracted layout, with the kit's standard cells of the top level as schematics. Model
+means the real-number model fitted at each corner, and routed layout means the search logic after
+the OpenROAD flow, with the flow's own extraction. A figure that no row holds at its corner, such
+as the supply current at slow and fast or the calibration time, is taken from the same run's bench
+log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
 
 .. list-table::
    :header-rows: 1
@@ -229,159 +228,159 @@ fast or the calibration time, is taken from the same run's bench log
      - 94.01
      - 94.90
      - dBΩ
-     - extracted core
+     - extracted
    * - Transimpedance after calibration
      - Gain code 4, lowest tone of the multitone, transient
      - 92.97
      - 94.01
      - 94.90
      - dBΩ
-     - extracted core
+     - extracted
    * - Gain step
      - Each code to the next, every corner
-     - 1.937
+     - 1.938
      -
-     - 2.054
+     - 2.053
      - dB
-     - extracted core
+     - extracted
    * - −3 dB bandwidth after calibration
      - Gain code 4
-     - 0.981
-     - 0.981
-     - 1.008
+     - 0.977
+     - 1.017
+     - 1.020
      - MHz
-     - extracted core
+     - extracted
    * - −3 dB bandwidth after calibration, mismatch
      - Slow corner, 5 samples
-     - 1.005
+     - 0.973
      -
-     - 1.011
+     - 0.981
      - MHz
-     - extracted core
+     - extracted
    * - Bandwidth error before calibration
      - Reset code 3
-     - −21.7
-     - −1.9
-     - +25.7
+     - −18.2
+     - +1.8
+     - +29.0
      - %
-     - extracted core
+     - extracted
    * - Peaking after calibration
      - Gain code 4
-     - 0.081
-     - 0.083
-     - 0.099
+     - 0.064
+     - 0.093
+     - 0.122
      - dB
-     - extracted core
+     - extracted
    * - Peaking after calibration, mismatch
      - Slow corner, 5 samples
-     - 0.073
+     - 0.057
      -
-     - 0.102
+     - 0.078
      - dB
-     - extracted core
+     - extracted
    * - Calibrated capacitor code
      - Slow, tt, fast
-     - 0
+     - 1
      - 3
      - 6
      -
-     - extracted core
+     - extracted
    * - Calibration time
      - rst_n released on a clock edge to cal_done
      - 3.80
      - 3.80
      - 3.80
      - µs
-     - extracted core, RTL in d_cosim
+     - extracted, RTL in d_cosim
    * - Phase margin
      - Differential and output common-mode loops, every gain code, capacitor codes 0 and 7
-     - 66.1
+     - 65.0
      -
-     - 80.7
+     - 80.6
      - °
-     - extracted core
+     - extracted
    * - Common-mode loop peak
      - Every gain code, capacitor codes 0 and 7
-     - −24.0
+     - −24.5
      -
-     - −22.9
+     - −23.6
      - dB
-     - extracted core
+     - extracted
    * - Start-up time
      - Supply ramp of 1 µs to settled outputs
      - 0.83
      -
      - 0.93
      - µs
-     - extracted core
+     - extracted
    * - Start-up time, mismatch
      - Slow and fast corners, 8 samples each
      - 0.82
      -
-     - 1.30
+     - 1.29
      - µs
-     - extracted core
+     - extracted
    * - IMD3
      - Tones at 200 and 360 kHz, 0.5 Vpp differential each
-     - −97.2
-     - −88.0
-     - −70.5
+     - −97.5
+     - −88.2
+     - −70.7
      - dBc
-     - extracted core
+     - extracted
    * - Input-referred noise
      - 100 kHz, fast corner, worse of capacitor codes 3 and 7
      -
      -
-     - 1.071
+     - 1.066
      - pA/√Hz
-     - extracted core
+     - extracted
    * - Supply current after calibration
      - Gain code 4
      - 1.565
      - 1.682
      - 1.766
      - mA
-     - extracted core
+     - extracted
    * - Comparator offset
      - Mean ± 3σ, slow corner, 30 samples
-     - −2.86
+     - −2.98
      -
-     - +2.73
+     - +2.60
      - mV
-     - schematic
+     - extracted
    * - Comparator decision time
      - 2.8 mV input, slow corner
      -
      -
-     - 3.51
+     - 11.4
      - ns
-     - schematic
+     - extracted
    * - Half-supply divider error
      - Mean ± 3σ, slow corner, 30 samples
-     - −0.118
+     - −0.091
      -
-     - +0.173
+     - +0.167
      - % of VDD
-     - schematic
+     - extracted
    * - Amplifier open-loop gain
      - Extracted core with 2 pF and the filter's resistors on each output
      - 60.99
      -
      - 67.90
      - dB
-     - extracted core
+     - extracted
    * - Model against the circuit
      - Worst bandwidth error over the eight capacitor codes, gain code 4
-     - 0.14
-     - 0.14
-     - 0.21
+     - 0.08
+     - 0.08
+     - 0.20
      - %
-     - model and extracted core
+     - model and extracted
    * - Model's bandwidth after its own calibration
      - Gain code 4
-     - 0.981
-     - 0.981
-     - 1.006
+     - 1.017
+     - 1.017
+     - 1.043
      - MHz
      - model
    * - Setup slack of the search logic
@@ -402,6 +401,20 @@ fast or the calibration time, is taken from the same run's bench log
      - Drawn layout
      -
      - 49,957
+     -
+     - µm²
+     - layout
+   * - Parasitic at g
+     - C2's capacitance from g to every node but out, share of C2 at code 3
+     - 1.13
+     -
+     - 1.57
+     - %
+     - extracted C2 bank
+   * - Area of the six filter and calibration blocks
+     - Gain bank, R2, C1, C2, replica and comparator, drawn, each counted once
+     -
+     - 96,340
      -
      - µm²
      - layout

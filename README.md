@@ -61,58 +61,107 @@ bash .ci/run
 
 `make check` draws every analog block, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the seven analog blocks into `build/layout/CELL.gds`, and `make layout-png` renders each into `doc/CELL_layout.png`.
 
-`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (about 21 minutes on three cores), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (about 75 minutes on three cores), and `make imd3-sweep` runs the IMD3 bench at five tone amplitudes at the slow corner (about a minute). Two more records run on the model and are kept in Records on the model: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
+`make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (52 minutes on three cores of a machine shared with other runs), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (its slow corner took 83 minutes on three cores of a shared machine), and `make imd3-sweep` runs the IMD3 bench at six tone amplitudes at the slow, typical and fast corners (about 10 minutes on three cores). Two more records run on the model and are kept in Records on the model: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
 
-`make datasheet` draws the datasheet's plots, `doc/datasheet_*.png`, and also stays outside CI. It runs the calibration and the responses at every gain and capacitor code (`datasheet/sabrit_datasheet.toml`) at the three corners, the loop gain at the typical corner, the noise spectrum at the fast corner and the IMD3 sweep, two runs at a time, into `build/datasheet/`. Then `tools/datasheet_plots.py` draws the plots from those runs alone and stops with an error when a run or a record is missing or garbled. Each plot names its corner, its run folder and which blocks are extracted. The whole target took 7 minutes 40 seconds on two cores of a shared machine.
+`make datasheet` draws the datasheet's plots, `doc/datasheet_*.png`, and also stays outside CI. It runs the calibration and the responses at every gain and capacitor code (`datasheet/sabrit_datasheet.toml`) at the three corners, the loop gain at the typical corner, the noise spectrum at the fast corner and the IMD3 sweep, two runs at a time, into `build/datasheet/`. Then `tools/datasheet_plots.py` draws the plots from those runs alone and stops with an error when a run or a record is missing or garbled. Each plot names its corner, its run folder and which blocks are extracted. The whole target took about 27 minutes on two cores of a machine shared with other runs, with every analog block extracted.
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit 2cb8df0 on 2026-12-23, with an empty HOME and nothing beside the clone, with signoff 1.6c. It took 6 min 35 s on 8 cores. Both configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and `signoff/sabrit_core.toml` (report `build/signoff/sabrit_core/report.json`). `signoff/pending` is empty. With nothing beside the clone, sign-off had no lock to compare and marked that check N/A. `signoff lock`, run in the working copy beside the locked files, gave LOCK PASS. Later commits change only this README and the datasheet's text.
+The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit eaa139d on 2026-12-23, with an empty HOME and `../shared` beside the clone, with signoff 1.6c. It took 14 min 19 s on 8 cores. All eight configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and the configuration of each drawn block, `signoff/CELL.toml` (report `build/signoff/CELL/report.json`). Every configuration's lock check passed. `signoff/pending` lists only the ambient-light cancellation DAC, which is not built yet, and the three review findings that its rows will cover.
 
-In every analog bench the amplifier core is its extracted layout (capacitance only). The filter banks, the replica, the comparator and the kit's standard cells are schematics with junction areas and estimated wire loads, so sign-off prints "met on the schematic" for those rows. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
+Every analog block is simulated from its extracted layout (capacitance only) in every bench. The kit's standard cells of the top level are schematics with junction areas, and the wires between the blocks are the top level's estimates until the blocks are joined in one layout. Because of those cells, sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml`. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
 | Transimpedance, gain code 4, untrimmed | 92 to 96 dBΩ | 92.97 dBΩ | fast | 92.97 to 94.90 | met |
-| Bandwidth after calibration | 0.88 to 1.12 MHz | 0.981 MHz | tt | 0.981 to 1.008 | met |
-| Peaking after calibration | ≤ 1 dB | 0.099 dB | fast | 0.081 to 0.099 | met |
-| Bandwidth error before calibration (printed) | none | | | −21.7% to +25.7% (−1.9% at tt) | printed |
-| Bandwidth after calibration, 5 mismatch samples | 0.88 to 1.12 MHz | 1.011 MHz | slow, sample 5 | 1.005 to 1.011 | met |
-| Peaking after calibration, 5 mismatch samples | ≤ 1 dB | 0.102 dB | slow, sample 4 | 0.073 to 0.102 | met |
+| Bandwidth after calibration | 0.88 to 1.12 MHz | 0.977 MHz | slow | 0.977 to 1.020 | met |
+| Peaking after calibration | ≤ 1 dB | 0.122 dB | fast | 0.064 to 0.122 | met |
+| Bandwidth error before calibration (printed) | none | | | −18.2% to +29.0% (+1.8% at tt) | printed |
+| Bandwidth after calibration, 5 mismatch samples | 0.88 to 1.12 MHz | 0.973 MHz | slow, sample 1 | 0.973 to 0.981 | met |
+| Peaking after calibration, 5 mismatch samples | ≤ 1 dB | 0.078 dB | slow, sample 4 | 0.057 to 0.078 | met |
 | Whole circuit after calibration, typical | 92 to 96 dBΩ | 94.01 dBΩ | tt | 94.01 | met |
 | Whole circuit after calibration | 92 to 96 dBΩ | 92.97 dBΩ | fast | 92.97 to 94.90 | met |
-| Phase margin, every gain code, capacitor codes 0 and 7 | ≥ 50° | 66.1° | fast, gain 7, cap 7 | 66.1 to 80.7 | met |
-| Common-mode loop peak | ≤ −6 dB | −22.9 dB | fast, gain 7, cap 0 | −24.0 to −22.9 | met |
+| Phase margin, every gain code, capacitor codes 0 and 7 | ≥ 50° | 65.0° | fast, gain 7, cap 7 | 65.0 to 80.6 | met |
+| Common-mode loop peak | ≤ −6 dB | −23.6 dB | fast, gain 7, cap 0 | −24.5 to −23.6 | met |
 | Start-up time | ≤ 20 µs | 0.93 µs | slow | 0.83 to 0.93 | met |
-| IMD3, slow corner | ≤ −60 dBc | −97.2 dBc | slow | −97.2 | met |
-| IMD3, typical (stretch) | ≤ −70 dBc | −88.0 dBc | tt | −88.0 | met |
-| Input-referred noise at 100 kHz, hot | ≤ 2 pA/√Hz | 1.071 pA/√Hz | fast | 1.071 | met |
+| IMD3, slow corner | ≤ −60 dBc | −97.5 dBc | slow | −97.5 | met |
+| IMD3, typical (stretch) | ≤ −70 dBc | −88.2 dBc | tt | −88.2 | met |
+| Input-referred noise at 100 kHz, hot | ≤ 2 pA/√Hz | 1.066 pA/√Hz | fast | 1.066 | met |
 | Supply current after calibration | ≤ 3 mA | 1.682 mA | tt | 1.682 | met |
-| Model against the circuit, worst bandwidth error over the capacitor codes | ≤ 10% | 0.21% | slow, code 0 | 0.14 to 0.21 | met |
+| Model against the circuit, worst bandwidth error over the capacitor codes | ≤ 10% | 0.20% | slow | 0.08 to 0.20 | met |
 | Logic bench failures | 0 | 0 | 369 checks | | met |
 | Unknown outputs after reset | 0 | 0 | 6549 samples | | met |
 | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 9.510 ns | slow | 9.510 and 9.600 | met |
 | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.103 ns | fast | 0.212 and 0.103 | met |
 | Routing violations | 0 | 0 | 151 cells, 1505 µm² | | met |
-| Model's bandwidth after its own calibration (project row) | 0.88 to 1.12 MHz | 0.981 MHz | tt | 0.981 to 1.006 (codes 3, 0, 6) | met |
-| IMD3, every corner (project row) | ≤ −60 dBc | −70.5 dBc | fast | −97.2 to −70.5 | met |
-| Start-up time, 8 mismatch samples at slow and fast (project row) | ≤ 20 µs | 1.30 µs | slow, sample 2 | 0.82 to 1.30 | met |
-| Gain step, smallest (project row) | ≥ 1.7 dB | 1.937 dB | tt | 1.937 to 1.938 | met |
-| Gain step, largest (project row) | ≤ 2.3 dB | 2.054 dB | fast | 2.053 to 2.054 | met |
-| Comparator offset, mean ± 3σ of 30 samples (project row) | ±5 mV | −2.86 mV | slow | −2.86 to +2.73 | met |
-| Comparator decision time, 2.8 mV input (project row) | ≤ 90 ns | 3.51 ns | slow | 3.51 | met |
-| Divider ratio error, mean ± 3σ of 30 samples (project row) | ±0.5% of VDD | +0.173% | slow | −0.118 to +0.173 | met |
-| Calibrated code (printed) | none | | | 0 at slow, 3 at tt, 6 at fast, 0 in all 5 samples at slow | printed |
-| Core open-loop gain with its loads, `signoff/sabrit_core.toml` (project row) | ≥ 60 dB | 60.99 dB | fast | 60.99 to 67.90 | met |
-| Core DRC (KLayout and Magic) and LVS, area 49,957 µm² | 0 errors, match | | | | met |
+| Model's bandwidth after its own calibration (project row) | 0.88 to 1.12 MHz | 1.043 MHz | slow | 1.017 to 1.043 (codes 3, 0, 6) | met |
+| IMD3, every corner (project row) | ≤ −60 dBc | −70.7 dBc | fast | −97.5 to −70.7 | met |
+| Start-up time, 8 mismatch samples at slow and fast (project row) | ≤ 20 µs | 1.29 µs | slow, sample 2 | 0.82 to 1.29 | met |
+| Gain step, smallest (project row) | ≥ 1.7 dB | 1.938 dB | tt | 1.938 to 1.939 | met |
+| Gain step, largest (project row) | ≤ 2.3 dB | 2.053 dB | fast | 2.051 to 2.053 | met |
+| Comparator offset, mean ± 3σ of 30 samples (project row) | ±5 mV | −2.98 mV | slow | −2.98 to +2.60 | met |
+| Comparator decision time, 2.8 mV input (project row) | ≤ 90 ns | 11.4 ns | slow | 11.4 | met |
+| Divider ratio error, mean ± 3σ of 30 samples (project row) | ±0.5% of VDD | +0.167% | slow | −0.091 to +0.167 | met |
+| Calibrated code (printed) | none | | | 1 at slow, 3 at tt, 6 at fast, 1 in all 5 samples at slow | printed |
 
-The same run planted five faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 fails the smallest gain step (−1.92 dB). Opening the bias mirror in the schematic, which the layout script then draws too, fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 20 units instead of 31 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.217 to 1.424 MHz at every corner, above its row. A charge count one cycle long gives the logic bench 104 failures. Typing outp for outn in the list of the layout's right-hand trunks leaves outp open, and LVS of the core fails.
+Each drawn block is signed off on its own, with DRC in KLayout and Magic, LVS, extraction and one or two rows on the block alone at tt, slow and fast.
 
-Five records are made outside CI. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives, with the extracted core. `make mismatch` (doc/crossings.rst) gives 1.005 to 1.011 MHz at slow and 0.985 to 0.992 MHz at fast over 30 samples each, with no code changed by mismatch. `make imd3-sweep` (doc/imd3_sweep.rst) gives −110.3, −97.2 and −78.0 dBc at half, once and twice the specification's amplitude at slow. `make model-mismatch` and `make model-gain` (doc/model_records.rst) run on the model: over 1000 draws of the comparator offset, the divider ratio and the replica-against-filter error at the spreads that their benches measure, no draw changes the code at any corner, and the model's transimpedance is within 0.004 dB of the zt bench at every gain code.
+| Block and configuration | Row | Limit | Worst | Range over the corners | Area |
+|---|---|---|---|---|---|
+| sabrit_core | Open-loop gain with its loads | ≥ 60 dB | 60.99 dB at fast | 60.99 to 67.90 | 49,957 µm² |
+| sabrit_gain_bank | Largest error of the eight resistances against the 2 dB ladder | ≤ 0.15 dB | 0.084 dB at slow | 0.076 to 0.084 | 2,599 µm² |
+| sabrit_r2 | R2 against one kit unit | ±1% | under 10⁻¹¹ % | | 191 µm² |
+| sabrit_c1_bank | Difference of the inputs' parasitics, share of the larger | ≤ 1% | 0.212% at slow | 0.200 to 0.212 | 32,218 µm² |
+| sabrit_c2_bank | Worst level against the 1.0845 series | ≤ 2% | 1.45% at fast | 1.39 to 1.45 | 15,689 µm² |
+| sabrit_c2_bank | Parasitic from g, share of C2 at code 3 | ≤ 2% | 1.57% at fast | 1.13 to 1.57 | |
+| sabrit_replica | Replica against vhalf after the charge time, code 3 | −155 to +220 mV | +200.5 mV at fast | −93.9 to +200.5 | 37,723 µm² |
+| sabrit_comparator | Offset of the drawn comparator, mean ± 3σ of 30 samples at slow | ±5 mV | −3.00 mV | −3.00 to +2.84 | 7,920 µm² |
+
+R2's row is exact because the drawn unit is the kit's unit and wire resistance is not extracted, so it catches a wrong unit or topology only. The printed stretch row of C1, its levels with the photodiode against C2's, reads +0.82% at tt, +2.15% at slow and −0.63% at fast in the same CI run. At slow it lies outside its ±2% band and is printed as missed, because the fixed 5 pF photodiode is a smaller share where the MIM reads high.
+
+The same CI run planted eleven faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 in the gain bank's schematic, which its layout then draws too, fails the smallest gain step (−1.92 dB). Opening the bias mirror fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 17 units instead of 28 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.280 to 1.528 MHz, above its row at every corner. A charge count one cycle long gives the logic bench 104 failures. In the layouts, typing outp for outn in the core's trunk list, taking every tap stub of the gain bank from the bottom of its column, stopping the replica's top-plate bridges one row short, and placing each stub via of the comparator at the top of its stub all fail LVS of their block. Typing all 60 fixed units of C1 in one orientation fails its parasitic row at 9.5%.
+
+## Layout and areas
+
+Each analog block is drawn by its own short Magic Tcl script in `layout/`, from the kit's device generators, into `build/layout/CELL.gds`. The scripts source `layout/sabrit_layout.tcl`, which reads the block's schematic, generates each distinct kit device once, places it, and finds the terminals of a placed MOS device. Placement and wiring stay in each block's script and take every device and net from the schematic, so a slip in a schematic is drawn too.
+
+| Block | Matching |
+|---|---|
+| sabrit_gain_bank | 36 units in one row in the string's order with a dummy at each end, each third as three neighbouring units, the tap switches under their taps with x on the inner strips |
+| sabrit_r2 | Six units, dummy, R1, R2, R4, R3, dummy, so both strings share one centroid |
+| sabrit_c1_bank | 14 × 9 units in mirrored pairs inside a ring of dummy units, the two plate orientations in a checkerboard in every part, vss shields between rows, and equal plate columns for both sides of each segment |
+| sabrit_c2_bank | One array with a ring of dummy units, every top plate on g or a segment plate and every bottom plate on out, the switches under their columns |
+| sabrit_replica | The replica and its vhalf reservoir in one array on C2's unit cell and pitch (13.05 × 11.6 µm), columns in replica and reservoir pairs with one centroid, one dummy ring; the divider's upper and lower units alternating in one row with dummies, and the charge string in a second row |
+| sabrit_comparator | The input pair as a cross-coupled quad over two rows, each latch pair in common centroid, all with dummies and mirror-symmetric wiring with the supplies as shields |
+
+The six leaves drawn in this step take 96,340 µm² together, 31,340 µm² (48%) over the 65,000 µm² of SABRIT architecture (section Layout of the filter and the calibration path). The budget assumed a 133 µm² slot for each MIM unit. Magic's rules keep a MIM 1.34 µm from another plate's metal3, and the top plate's contact takes no via4 over it, so C2 and the replica need 151 µm² a slot and C1, whose units are mirrored in pairs, about 147 µm². The replica holds its 100 units in 162 slots with its dummy ring, because each segment takes the foot of one column of a replica and reservoir pair, and its two resistor rows run under the array. The comparator takes 7,920 µm² for its shielded, mirrored channels, which brought its offset from 9.6 mV at slow on its first extraction to under 1 mV without mismatch. With the core, the seven blocks take 146,297 µm².
 
 ![Layout of the amplifier core](doc/sabrit_core_layout.png)
 
 The core is mirrored about a vertical axis, with the p side on the left. From the top, the rows hold the header bias with the reference at the centre, stage 1 and network 1 in a mirrored array with dummies, stage 2 with network 2, stage 3 with the common-mode sinks, the common-mode control, the resistors with their dummies, and the capacitors in mirrored pairs.
+
+| C1 | C2 | Replica and divider |
+|---|---|---|
+| ![C1](doc/sabrit_c1_bank_layout.png) | ![C2](doc/sabrit_c2_bank_layout.png) | ![Replica](doc/sabrit_replica_layout.png) |
+
+| Gain bank | R2 | Comparator |
+|---|---|---|
+| ![Gain bank](doc/sabrit_gain_bank_layout.png) | ![R2](doc/sabrit_r2_layout.png) | ![Comparator](doc/sabrit_comparator_layout.png) |
+
+## Calibration against the parasitics
+
+The replica's bank and its vhalf reservoir are copies of C2 in the same 10 µm unit with the same counts, and the half step that makes the search round to the nearest level sits in the charge string (53¾ units). Extraction adds about 7% to C2 and to the replica alike, 4.6% of it between the MIM plates. The table gives the calibration at each corner from `signoff sim signoff/sabrit.toml cal --corner tt,slow,fast --samples 0` with the core alone extracted (on a clone of commit a677c95) and with every block extracted and the first levels (commit 16f2e64), and from the CI run above with the levels moved down.
+
+| Corner | Core alone extracted | Every block, first levels | Every block, levels moved (CI) |
+|---|---|---|---|
+| tt | −1.9% before, code 3, 0.981 MHz | −8.2% before, code 2, 0.991 MHz | +1.8% before, code 3, 1.017 MHz |
+| slow | −21.7% before, code 0, 1.008 MHz | −26.2% before, code 0, 0.945 MHz | −18.2% before, code 1, 0.977 MHz |
+| fast | +25.7% before, code 6, 0.989 MHz | +16.6% before, code 5, 0.998 MHz | +29.0% before, code 6, 1.020 MHz |
+| fast_high_passives (crossing) | code 0, 0.943 MHz | code 0, 0.884 MHz | code 0, 0.977 MHz |
+
+Where the search had room, the extracted blocks moved the bandwidth after calibration by +1.0% (tt and fast), inside the ±1.5% that the calibration budget leaves for the amplifier, switches and wiring, so the charge string was not re-centred. At slow and at fast_high_passives the search stopped at the lowest level and the bandwidth fell by 6 to 7%, so the levels of all three banks were moved about 1.3 steps down (Design failures in `doc/failures.rst`). The parasitic at g is 1.13 to 1.57% of C2 at code 3 (the row of `signoff/sabrit_c2_bank.toml`), inside the 2% budget.
+
+Five records are made outside CI, all with every analog block extracted. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives; the comparator's offset at fast_high_passives comes nearest its limit, at −4.61 to +2.53 mV. `make mismatch` (doc/crossings.rst) gives 0.973 to 1.045 MHz at slow (code 1 in 26 samples and code 0 in 4) and 1.015 to 1.024 MHz at fast (code 6 in all) over 30 samples each. `make imd3-sweep` (doc/imd3_sweep.rst) finds the largest output of each tone for −60 dBc at 1.15 Vpp at slow, 1.00 Vpp at tt and 0.67 Vpp at fast. `make model-mismatch` and `make model-gain` (doc/model_records.rst) run on the model: over 1000 draws of the comparator offset, the divider ratio and the replica-against-filter error at their measured spreads, 82 draws at slow turn from code 0 to code 1 and none changes the code at tt or fast, every draw stays inside the bandwidth row, and the model's transimpedance is within 0.005 dB of the zt bench at every gain code.
 
 ## Probes in the core
 
@@ -156,6 +205,6 @@ The figures of the logic bench, the reset test and the flow are in the results a
 - `doc/design_review.rst` keeps the review of the plan and the test that covers each finding.
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
-- `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow corner.
+- `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow, typical and fast corners.
 - `doc/model_records.rst` describes the model and its fit, and records the calibration spread and the response at every gain code on the model.
-- `signoff/pending` lists every row that is not met yet and every part that is not built. It is empty.
+- `signoff/pending` lists every row that is not met yet and every part that is not built. It holds the ambient-light cancellation DAC and the review findings that its rows will cover.
