@@ -69,7 +69,7 @@ bash .ci/run
 
 The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit eaa139d on 2026-12-23, with an empty HOME and `../shared` beside the clone, with signoff 1.6c. It took 14 min 19 s on 8 cores. All eight configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and the configuration of each drawn block, `signoff/CELL.toml` (report `build/signoff/CELL/report.json`). Every configuration's lock check passed. `signoff/pending` lists only the ambient-light cancellation DAC, which is not built yet, and the three review findings that its rows will cover.
 
-Every analog block is simulated from its extracted layout (capacitance only) in every bench. The kit's standard cells of the top level are schematics with junction areas, and the wires between the blocks are the top level's estimates until the blocks are joined in one layout. Because of those cells, sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml`. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
+Every analog block is simulated from its extracted layout (capacitance only) in every bench. The kit's standard cells of the top level are schematics with junction areas, and the wires between the blocks are the top level's estimates until the blocks are joined in one layout. Sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml`, a configuration of kind models, although its benches simulate the analog blocks' extracted netlists: each run folder's `cells.spice` holds every analog block marked "extracted by Magic", and the kit's cells as schematics. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
