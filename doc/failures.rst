@@ -161,6 +161,53 @@ Bank range too high once every block was extracted
    code 1 and 0.977 MHz at slow, code 6 and 1.020 MHz at fast, and code 0 and 0.978 MHz at
    fast_high_passives.
 
+Leaf layouts
+------------
+
+The figures below come from ``signoff extract`` and ``signoff sim`` runs on each leaf's own
+configuration while it was drawn.
+
+Switch widths divided as integers
+   The gain bank's script divided each switch's width among its fingers, and the schematic's
+   ``w=32`` reached Tcl as an integer, so 32/6 gave 5 and code 0's NMOS was drawn 30 µm wide.
+   LVS failed. The width is now divided with ``double()``. The shared schematic reader keeps the
+   schematic's text, and its comment says so.
+
+Vias off the grid
+   The 5.05 µm fingers of two tap switches put their via centres half a grid step off, the vias
+   rounded below the cut size and lost their cut, and the switches' inner strips floated (LVS
+   failed). Via centres are now snapped to the 5 nm grid before they are painted, in the shared
+   procedures too.
+
+Metal enclosure and spacing at small switches
+   KLayout and Magic found metal2 that enclosed via1 too little at gate pads and guard pickups,
+   and metal2 runs of a small switch's gate and drain too close, in the gain bank, C2 and the
+   replica, and metal5 straps 1.35 µm apart in the replica. Pads of 0.4 µm, runs that pass the
+   via, thinner runs and a moved strap cleared them.
+
+Comparator offset from the wiring
+   The first extraction of the comparator gave 9.6 mV of offset at slow without mismatch (the
+   schematic 1.5 mV). Mirrored slots listed their pickups in different orders, so the clock's
+   gate stub ran beside dp's drain stub but not beside dn's (1.22 against 0.75 fF), and the track
+   order added more one-sided coupling. The tracks are now nested with the supplies as shields,
+   each stub reaches its partner's track, and both halves list their pickups alike. The offset
+   without mismatch is now −0.18 mV at slow.
+
+C1's inputs unequal
+   The first extraction of C1 gave 5.1% between the parasitics of xp and xn, against 1%. The xp
+   trunk ran beside the dummy ring, the two inputs' tracks had different neighbours and lengths,
+   and metal5 tracks faced the next row's. Shields and mirrored track orders brought it to 0.6%.
+   After the levels moved down, the 126 units no longer filled the 12 × 12 array, dummies sat
+   inside it next to two segments, and the two plate columns of a segment had unequal lengths,
+   so the difference rose to 0.99%. C1 is now a 14 × 9 array of mirrored pairs with each part in
+   a checkerboard of the two orientations and equal columns, at 0.20 to 0.21% and 16% less area.
+
+Planted fault that C1 did not show
+   The first planted fault of C1 reversed one segment's orientation and moved the parasitic row
+   by only about 0.5%, because with the routing over the units the top plate's parasitic lies
+   within about 0.75 fF of the bottom plate's, not 1.0 against 3.8 fF as for a bare unit. The
+   fault now reverses the fixed part and is caught at 9.5%.
+
 Testbenches
 -----------
 
