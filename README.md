@@ -67,7 +67,7 @@ bash .ci/run
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit eaa139d on 2026-12-23, with an empty HOME and `../shared` beside the clone, with signoff 1.6c. It took 14 min 19 s on 8 cores. All eight configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and the configuration of each drawn block, `signoff/CELL.toml` (report `build/signoff/CELL/report.json`). Every configuration's lock check passed. `signoff/pending` lists only the ambient-light cancellation DAC, which is not built yet, and the three review findings that its rows will cover.
+The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit eaa139d on 2026-12-23, with an empty HOME and `../shared` beside the clone, with signoff 1.6c. It took 14 min 19 s on 8 cores. All eight configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and the configuration of each drawn block, `signoff/CELL.toml` (report `build/signoff/CELL/report.json`). Every configuration's lock check passed. In that run `signoff/pending` listed the ambient-light cancellation DAC, which is not built yet, and the three review findings that its rows will cover. C1's printed stretch row, missed at slow (below), was added to it afterwards.
 
 Every analog block is simulated from its extracted layout (capacitance only) in every bench. The kit's standard cells of the top level are schematics with junction areas, and the wires between the blocks are the top level's estimates until the blocks are joined in one layout. Sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml`, a configuration of kind models, although its benches simulate the analog blocks' extracted netlists: each run folder's `cells.spice` holds every analog block marked "extracted by Magic", and the kit's cells as schematics. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
 
@@ -207,4 +207,4 @@ The figures of the logic bench, the reset test and the flow are in the results a
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
 - `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow, typical and fast corners.
 - `doc/model_records.rst` describes the model and its fit, and records the calibration spread and the response at every gain code on the model.
-- `signoff/pending` lists every row that is not met yet and every part that is not built. It holds the ambient-light cancellation DAC and the review findings that its rows will cover.
+- `signoff/pending` lists every row that is not met yet and every part that is not built. It holds the ambient-light cancellation DAC, the review findings that its rows will cover, and C1's printed level row at slow.
