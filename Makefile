@@ -21,7 +21,7 @@ CORE_GDS := $(BUILD)/layout/sabrit_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all banks cal layout layout-png test check pending clean imd3-sweep crossings mismatch \
-	sources flow datasheet model-fits model-mismatch model-gain
+	sources flow datasheet datasheet-alc model-fits model-mismatch model-gain model-ambient
 
 all: $(BUILD)/sabrit_cal.vvp $(BUILD)/sabrit_model_tb.vvp
 
@@ -43,7 +43,8 @@ banks:
 # Block layouts from their Magic scripts
 # Magic exits 0 when a script fails, so the GDS is removed first and must be
 # there afterwards.
-BLOCKS := sabrit_core sabrit_gain_bank sabrit_r2 sabrit_c1_bank sabrit_c2_bank sabrit_replica sabrit_comparator
+BLOCKS := sabrit_core sabrit_gain_bank sabrit_r2 sabrit_c1_bank sabrit_c2_bank sabrit_replica sabrit_comparator \
+	sabrit_alc
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 LAYOUT_LIB := layout/sabrit_layout.tcl
 layout: $(LAYOUTS)
@@ -55,6 +56,7 @@ $(BUILD)/layout/sabrit_c1_bank.gds: ip/filter/sabrit_c1_bank.spice
 $(BUILD)/layout/sabrit_c2_bank.gds: ip/filter/sabrit_c2_bank.spice
 $(BUILD)/layout/sabrit_replica.gds: ip/cal/sabrit_replica.spice
 $(BUILD)/layout/sabrit_comparator.gds: ip/cal/sabrit_comparator.spice
+$(BUILD)/layout/sabrit_alc.gds: ip/alc/sabrit_alc.spice
 $(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	mkdir -p $(BUILD)/layout
 	rm -f $@
@@ -132,7 +134,7 @@ flow:
 # The runs go to build/datasheet and the plots to doc/datasheet_*.png.
 DATASHEET_CONFIG := datasheet/sabrit_datasheet.toml
 DATASHEET_RUNS := $(BUILD)/datasheet
-datasheet: all layout layout-png
+datasheet: all layout layout-png datasheet-alc
 	@echo "datasheet: calibration and responses at tt, slow and fast"
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) cal datasheet_ac --corner tt,slow,fast --samples 0 -j 2 \
 		--out $(DATASHEET_RUNS)/responses
@@ -144,6 +146,17 @@ datasheet: all layout layout-png
 	@echo "datasheet: IMD3 against amplitude at slow"
 	$(PYTHON) tools/imd3_sweep.py --out $(DATASHEET_RUNS)/imd3 --corners slow --no-record
 	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) doc
+
+# Ambient-light cancellation figures of the datasheet
+# The DAC's sweep at every corner and its noise at four codes at the hot
+# corner, two runs at a time.
+datasheet-alc: all layout
+	@echo "datasheet: ALC DAC at tt, slow and fast"
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) alc --corner tt,slow,fast -j 2 --out $(DATASHEET_RUNS)/alc
+	@echo "datasheet: ALC noise at codes 16, 64, 128 and 255 at fast"
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) noise_alc --corner fast --at alc_code=16,64,128,255 -j 2 \
+		--out $(DATASHEET_RUNS)/noise_alc
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) doc alc_dnl
 
 # Model fitted at the slow, typical and fast corners, for the model's records
 # Each fit is the model bench of sign-off, so a record names the run it was fitted in.
@@ -182,6 +195,10 @@ model-gain: model-fits
 			|| echo "zt bench at $$corner missed a row or failed, see zt_$$corner.log"; \
 	done
 	$(PYTHON) tools/model_records.py gain doc/model_records.rst $(MODEL_RECORDS)
+
+# Residual over the ambient range at every gain code, on the model, recorded in doc/model_records.rst
+model-ambient: model-fits
+	$(PYTHON) tools/model_records.py ambient doc/model_records.rst $(MODEL_RECORDS)
 
 pending:
 	@cat signoff/pending

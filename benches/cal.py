@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from sabrit_bench import ROOT, fill, fixture, simulate
+from sabrit_bench import ROOT, fill, fixture, powerup, simulate
 from sabrit_measure import (MeasureError, bandwidth_and_peaking, first_rise, read_wrdata, transfer,
                             write_columns)
 
@@ -47,6 +47,7 @@ def main():
         "STOP": f"{STOP:g}",
     }
     values["FIXTURE"] = fixture()
+    values["POWERUP"] = powerup(values)
     if not os.path.exists(values["VVP"]):
         raise MeasureError(f"{values['VVP']} is not built; run make")
 

@@ -1,5 +1,6 @@
 SABRIT two-tone intermodulation bench
 .param gain_code=4 cap_code=3
+.param alc_code=0 ambient=0
 .param amp_low=10n amp_high=10n
 .param amplitude_scale=1
 .include $ROOT/benches/sabrit_fixture.inc

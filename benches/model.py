@@ -80,6 +80,14 @@ def mean_current(time, current, start, stop):
     return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def alc_step(zero, full, codes=255):
+    """End-point step of a DAC output from its current at code 0 and at full scale."""
+    step = (float(full) - float(zero)) / codes
+    if not step > 0:
+        raise MeasureError(f"the DAC's output does not rise from {zero:g} A to {full:g} A")
+    return step
+
+
 # Model output
 
 def read_figures(text, names):
@@ -190,7 +198,11 @@ def fit(folder, vdd):
 
     core = read_wrdata(os.path.join(folder, "model_core.dat"), ["frequency", "gain"])
     dc_gain, ugf = gain_and_ugf(core["frequency"], core["gain"])
-    supply = read_wrdata(os.path.join(folder, "model_current.dat"), ["idd_core"], min_samples=1)
+    supply = read_wrdata(os.path.join(folder, "model_current.dat"),
+                         ["idd_core", "idd_alc", "sink_zero", "source_zero"], min_samples=1)
+    full = read_wrdata(os.path.join(folder, "model_alc.dat"), ["sink_full", "source_full"], min_samples=1)
+    sink_step = alc_step(supply["sink_zero"][0], full["sink_full"][0])
+    source_step = alc_step(supply["source_zero"][0], full["source_full"][0])
 
     names = [f"v(vrep{code})" for code in CODES] + ["v(vhalf3)", "idd_replicas", "idd_comparator"]
     replica = read_wrdata(os.path.join(folder, "model_replica.dat"), ["time"] + names)
@@ -218,6 +230,9 @@ def fit(folder, vdd):
         "amp_ugf_hz": ugf,
         "divider_ratio": ratio,
         "idd_core_a": float(supply["idd_core"][0]),
+        "idd_alc_a": float(supply["idd_alc"][0]),
+        "alc_sink_step_a": sink_step,
+        "alc_source_step_a": source_step,
         "idd_divider_a": divider,
         "idd_comparator_a": comparator,
     })

@@ -42,16 +42,39 @@ Ein inn 0 inp 0 -1
 Cinp inp gp 1
 Cinn inn gn 1
 
+* ALC DAC with its inputs held at the common mode
+* Code 0, then every bit on for the end-point steps.
+Vdd_alc vdd_alc 0 {vdd}
+Valcp alc_inp cm 0
+Valcn alc_inn cm 0
+Valc_on alc_on 0 0
+Balc_off alc_off 0 V = v(vdd_alc) - v(alc_on)
+Ralc_byp alc_byp 0 1k
+Xalc alc_inp alc_inn ibias alc_on alc_on alc_on alc_on alc_on alc_on alc_on alc_on
++ alc_off alc_off alc_off alc_off alc_off alc_off alc_off alc_off alc_byp vdd_alc vdd_alc 0 sabrit_alc
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* Core supply current
+* Core and DAC supply currents, DAC at code 0
 op
 let idd_core = -i(vcore)
-wrdata model_current.dat idd_core
+let idd_alc = -i(vdd_alc)
+let sink_zero = -i(valcp)
+let source_zero = i(valcn)
+wrdata model_current.dat idd_core idd_alc sink_zero source_zero
+
+* DAC at full scale
+let vdd_level = v(vdd_alc)
+alter valc_on dc = $&vdd_level
+op
+let sink_full = -i(valcp)
+let source_full = i(valcn)
+wrdata model_alc.dat sink_full source_full
+alter valc_on dc = 0
 
 * Elements at 1 MHz
 ac lin 1 1Meg 1Meg

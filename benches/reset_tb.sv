@@ -4,31 +4,36 @@
 module reset_tb;
 
   localparam real CLOCK_PERIOD_NS = 100.0;
-  localparam int OUTPUT_BITS = 15;
-  localparam int RUN_CYCLES = 60;
+  localparam int OUTPUT_BITS = 24;
+  localparam int LOAD_CYCLES = 45;
+  localparam int RUN_CYCLES = 90;
+  localparam logic [7:0] LOAD_CODE = 8'd200;
 
   logic                   clk = 1'bx;
   logic                   rst_n = 1'bx;
   logic                   cmp = 1'bx;
+  logic [7:0]             alc = 'x;
+  logic                   alc_load = 1'bx;
   logic                   clock_running = 1'b0;
   wire  [OUTPUT_BITS-1:0] outputs;
 
-  // Gather every output into one vector, cap[2] first and cal_pd last
+  // Gather every output into one vector, cap[2] first and alc_bypass last
   sabrit_cal dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp), .cap(outputs[14:12]), .cap_t(outputs[11:5]),
-      .cal_done(outputs[4]), .rep_chg(outputs[3]), .rep_dis(outputs[2]), .cmp_clk(outputs[1]),
-      .cal_pd(outputs[0])
+      .clk(clk), .rst_n(rst_n), .cmp(cmp), .alc(alc), .alc_load(alc_load),
+      .cap(outputs[23:21]), .cap_t(outputs[20:14]), .cal_done(outputs[13]),
+      .rep_chg(outputs[12]), .rep_dis(outputs[11]), .cmp_clk(outputs[10]), .cal_pd(outputs[9]),
+      .alc_code(outputs[8:1]), .alc_bypass(outputs[0])
   );
 
   always #(CLOCK_PERIOD_NS / 2) if (clock_running) clk = ~clk;
 
   // Stand in for the comparator's latch
   // It holds an unknown decision until the first rising edge of cmp_clk
-  // (outputs[1]), then gives a fixed pattern of decisions, one at each strobe.
+  // (outputs[10]), then gives a fixed pattern of decisions, one at each strobe.
   logic [2:0] decisions = 3'b101;
   int         strobe = 0;
 
-  always @(posedge outputs[1]) begin
+  always @(posedge outputs[10]) begin
     cmp = decisions[2-strobe%3];
     strobe++;
   end
@@ -39,7 +44,9 @@ module reset_tb;
   int                     samples = 0;
   string                  names[OUTPUT_BITS] = '{
       "cap[2]", "cap[1]", "cap[0]", "cap_t[6]", "cap_t[5]", "cap_t[4]", "cap_t[3]", "cap_t[2]",
-      "cap_t[1]", "cap_t[0]", "cal_done", "rep_chg", "rep_dis", "cmp_clk", "cal_pd"
+      "cap_t[1]", "cap_t[0]", "cal_done", "rep_chg", "rep_dis", "cmp_clk", "cal_pd",
+      "alc_code[7]", "alc_code[6]", "alc_code[5]", "alc_code[4]", "alc_code[3]", "alc_code[2]",
+      "alc_code[1]", "alc_code[0]", "alc_bypass"
   };
 
   task automatic inspect();
@@ -73,10 +80,24 @@ module reset_tb;
     clk = 1'b0;
     clock_running = 1'b1;
     #(3.3 * CLOCK_PERIOD_NS);
+
+    // Hold alc_load low from the release, as the host does between loads
     $display("reset_tb: rst_n released");
     rst_n = 1'b1;
-    #(RUN_CYCLES * CLOCK_PERIOD_NS);
-    $display("reset_tb: cal_done %b, code %b after %0d cycles", outputs[4], outputs[14:12],
+    alc_load = 1'b0;
+    #(LOAD_CYCLES * CLOCK_PERIOD_NS);
+    $display("reset_tb: cal_done %b, code %b after %0d cycles", outputs[13], outputs[23:21],
+             LOAD_CYCLES);
+
+    // Load one code for one cycle, then let alc go unknown again
+    $display("reset_tb: loading DAC code %0d", LOAD_CODE);
+    alc = LOAD_CODE;
+    alc_load = 1'b1;
+    #(CLOCK_PERIOD_NS);
+    alc = 'x;
+    alc_load = 1'b0;
+    #((RUN_CYCLES - LOAD_CYCLES - 1) * CLOCK_PERIOD_NS);
+    $display("reset_tb: DAC code %0d, bypass %b after %0d cycles", outputs[8:1], outputs[0],
              RUN_CYCLES);
 
     // Count the outputs that were ever unknown

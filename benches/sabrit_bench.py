@@ -30,6 +30,14 @@ def fixture():
         return handle.read().replace("$ROOT", ROOT)
 
 
+def powerup(values):
+    """The power-up block with the top level, its supply and the search logic, filled in."""
+    with open(os.path.join(ROOT, "ip", "sabrit_top.spice")) as handle:
+        top = handle.read()
+    block = fill("sabrit_powerup.inc", {key: values[key] for key in ("VVP", "RELEASE")})
+    return top + "\n" + block
+
+
 def parameter(name):
     """An integer parameter that signoff passes as SIGNOFF_<NAME>."""
     key = f"SIGNOFF_{name.upper()}"
@@ -101,3 +109,35 @@ def netlist_note(folder):
     if not drawn:
         return "every analog block from its schematic"
     return f"{', '.join(drawn)} from the extracted layout, the other analog blocks from their schematics"
+
+
+def balance_lines(alc_code, gain_code):
+    """ngspice control lines that set the ambient to the DAC's current, or none at code 0.
+
+    The deck must have the parameters gain_code and ambient and the outputs
+    outp and outn. The balance is found at gain code 0, where 10 uA of error
+    leaves the output linear, from two operating points 2 uA apart, and the
+    variable balanced holds it afterwards.
+    """
+    if alc_code == 0:
+        return ""
+    guess = alc_code * 1e-6
+    return f"""
+* Balance the ambient against the DAC
+alterparam gain_code = 0
+alterparam ambient = {guess:.6e}
+reset
+op
+let first = v(outp) - v(outn)
+set first = "$&first"
+alterparam ambient = {guess + 2e-6:.6e}
+reset
+op
+let slope = (v(outp) - v(outn) - $first) / 2e-6
+let balanced = {guess:.6e} - $first / slope
+echo "balance: ambient $&balanced A against ALC code {alc_code}"
+set balanced = "$&balanced"
+alterparam ambient = $balanced
+alterparam gain_code = {gain_code}
+destroy all
+"""

@@ -3,10 +3,12 @@
 
 * Device under test
 Xdut vdd 0 inp inn outp outn ibias gain2 gain1 gain0 clk clk_logic cmp_logic
-+ t6 t5 t4 t3 t2 t1 t0 rep_chg rep_dis cmp_clk cal_pd sabrit_top
++ t6 t5 t4 t3 t2 t1 t0 rep_chg rep_dis cmp_clk cal_pd alc7 alc6 alc5 alc4 alc3 alc2 alc1 alc0
++ alc_bypass sabrit_top
 
 * Photodiode and loads
 Cpd inp inn 5p
+Iambient inn inp dc {ambient}
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
@@ -50,6 +52,33 @@ Rt3 t3_s t3 1k
 Rt2 t2_s t2 1k
 Rt1 t1_s t1 1k
 Rt0 t0_s t0 1k
+
+* Held ALC code, bypass open as after a load
+Valc7_level alc7_level 0 {floor(alc_code/128) - 2*floor(alc_code/256)}
+Valc6_level alc6_level 0 {floor(alc_code/64) - 2*floor(alc_code/128)}
+Valc5_level alc5_level 0 {floor(alc_code/32) - 2*floor(alc_code/64)}
+Valc4_level alc4_level 0 {floor(alc_code/16) - 2*floor(alc_code/32)}
+Valc3_level alc3_level 0 {floor(alc_code/8) - 2*floor(alc_code/16)}
+Valc2_level alc2_level 0 {floor(alc_code/4) - 2*floor(alc_code/8)}
+Valc1_level alc1_level 0 {floor(alc_code/2) - 2*floor(alc_code/4)}
+Valc0_level alc0_level 0 {alc_code - 2*floor(alc_code/2)}
+Balc7 alc7_s 0 V = v(alc7_level) * v(vdd)
+Balc6 alc6_s 0 V = v(alc6_level) * v(vdd)
+Balc5 alc5_s 0 V = v(alc5_level) * v(vdd)
+Balc4 alc4_s 0 V = v(alc4_level) * v(vdd)
+Balc3 alc3_s 0 V = v(alc3_level) * v(vdd)
+Balc2 alc2_s 0 V = v(alc2_level) * v(vdd)
+Balc1 alc1_s 0 V = v(alc1_level) * v(vdd)
+Balc0 alc0_s 0 V = v(alc0_level) * v(vdd)
+Ralc7 alc7_s alc7 1k
+Ralc6 alc6_s alc6 1k
+Ralc5 alc5_s alc5 1k
+Ralc4 alc4_s alc4 1k
+Ralc3 alc3_s alc3 1k
+Ralc2 alc2_s alc2 1k
+Ralc1 alc1_s alc1 1k
+Ralc0 alc0_s alc0 1k
+Ralc_bypass alc_bypass 0 1k
 
 * Calibration path powered down and replica discharged, as after the search
 Bcalpd cal_pd_s 0 V = v(vdd)

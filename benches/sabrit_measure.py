@@ -145,6 +145,53 @@ def imd3_dbc(time, value, tone_low, tone_high, start, window):
     return 20 * math.log10(max(worst, 1e-30) / carrier)
 
 
+# Current DAC
+
+def dac_figures(codes, sink, source, share=0.01, floor_ua=0.1):
+    """Step, DNL, monotonicity and sink-against-source figures of a current DAC.
+
+    codes are the swept codes in order, 0 to full scale one by one; sink and
+    source are the two outputs' currents in amperes at each code.  The step of
+    each side is its end-point LSB.  DNL is each step over that side's LSB less
+    one, and the worst magnitude of both sides is returned.  The sink-against-
+    source ratio is the worst difference over its allowance, share of the mean
+    current plus the floor, so a ratio of 1 just meets it.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) < 3 or np.any(np.diff(codes) != 1) or codes[0] != 0:
+        raise MeasureError("the codes must run from 0 up by one")
+    figures = {}
+    sides = {"sink": np.asarray(sink, dtype=float), "source": np.asarray(source, dtype=float)}
+    worst_dnl = 0.0
+    monotonic = True
+    steps = []
+    for name, current in sides.items():
+        if len(current) != len(codes) or not np.all(np.isfinite(current)):
+            raise MeasureError(f"the {name} currents do not match the codes")
+        lsb = (current[-1] - current[0]) / codes[-1]
+        if lsb <= 0:
+            raise MeasureError(f"the {name} current does not rise over the codes")
+        dnl = np.diff(current) / lsb - 1
+        worst = int(np.argmax(np.abs(dnl)))
+        figures[f"{name}_step_ua"] = lsb * 1e6
+        figures[f"{name}_dnl_lsb"] = float(dnl[worst])
+        figures[f"{name}_dnl_code"] = worst + 1
+        worst_dnl = max(worst_dnl, abs(float(dnl[worst])))
+        monotonic = monotonic and bool(np.all(np.diff(current) > 0))
+        steps.append(lsb * 1e6)
+    mean = (sides["sink"] + sides["source"]) / 2
+    allowance = share * np.abs(mean) + floor_ua * 1e-6
+    ratio = np.abs(sides["sink"] - sides["source"]) / allowance
+    figures["step_min_ua"] = min(steps)
+    figures["step_max_ua"] = max(steps)
+    figures["dnl_lsb"] = worst_dnl
+    figures["monotonic"] = 1 if monotonic else 0
+    figures["sink_source_ratio"] = float(np.max(ratio))
+    figures["sink_source_code"] = int(codes[int(np.argmax(ratio))])
+    figures["sink_source_ua"] = float((sides["sink"] - sides["source"])[int(np.argmax(ratio))] * 1e6)
+    return figures
+
+
 # Events
 
 def first_rise(time, value, level):

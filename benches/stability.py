@@ -4,7 +4,7 @@ import os
 import sys
 
 import stability_post
-from sabrit_bench import SCHEMATIC, fill, parameter, simulate
+from sabrit_bench import SCHEMATIC, balance_lines, fill, parameter, simulate
 from sabrit_measure import MeasureError
 from sabrit_probe import ProbeError, write_probed
 
@@ -21,11 +21,14 @@ def main():
         print(f"stability: {line}", file=sys.stderr)
 
     # Run all six injections in one ngspice run
+    alc_code = parameter("alc_code") if "SIGNOFF_ALC_CODE" in os.environ else 0
     values = {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": netlist,
         "GAIN": str(parameter("gain_code")),
         "CAP": str(parameter("cap_code")),
+        "ALC": str(alc_code),
+        "BALANCE": balance_lines(alc_code, parameter("gain_code")),
     }
     simulate(folder, "stability", fill("stability.sp", values), "stability")
     return stability_post.main(folder)

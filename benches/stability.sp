@@ -2,6 +2,7 @@ SABRIT loop stability
 .include @HEADER@
 .include @NETLIST@
 .param gain_code=@GAIN@ cap_code=@CAP@
+.param alc_code=@ALC@ ambient=0
 
 * Closed loop with every probe in place
 * One run injects at one probe. The idle probes are 0 V sources and open
@@ -30,6 +31,45 @@ Xr2n gn xn 0 sabrit_r2
 Xc2p gp fp t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd 0 sabrit_c2_bank
 Xc2n gn fn t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd 0 sabrit_c2_bank
 Xc1 xp xn t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd 0 sabrit_c1_bank
+
+* Ambient-light cancellation DAC and the ambient that it cancels
+Xalc xp xn ibias a7 a6 a5 a4 a3 a2 a1 a0 ab7 ab6 ab5 ab4 ab3 ab2 ab1 ab0 byp bypb vdd 0 sabrit_alc
+Iambient xn xp dc {ambient}
+Va7 a7_d 0 {(floor(alc_code/128)-2*floor(alc_code/256)==1)?vdd:0}
+Va6 a6_d 0 {(floor(alc_code/64)-2*floor(alc_code/128)==1)?vdd:0}
+Va5 a5_d 0 {(floor(alc_code/32)-2*floor(alc_code/64)==1)?vdd:0}
+Va4 a4_d 0 {(floor(alc_code/16)-2*floor(alc_code/32)==1)?vdd:0}
+Va3 a3_d 0 {(floor(alc_code/8)-2*floor(alc_code/16)==1)?vdd:0}
+Va2 a2_d 0 {(floor(alc_code/4)-2*floor(alc_code/8)==1)?vdd:0}
+Va1 a1_d 0 {(floor(alc_code/2)-2*floor(alc_code/4)==1)?vdd:0}
+Va0 a0_d 0 {(alc_code-2*floor(alc_code/2)==1)?vdd:0}
+Ba7 ab7_d 0 V = v(vdd) - v(a7_d)
+Ba6 ab6_d 0 V = v(vdd) - v(a6_d)
+Ba5 ab5_d 0 V = v(vdd) - v(a5_d)
+Ba4 ab4_d 0 V = v(vdd) - v(a4_d)
+Ba3 ab3_d 0 V = v(vdd) - v(a3_d)
+Ba2 ab2_d 0 V = v(vdd) - v(a2_d)
+Ba1 ab1_d 0 V = v(vdd) - v(a1_d)
+Ba0 ab0_d 0 V = v(vdd) - v(a0_d)
+Ra7 a7_d a7 1k
+Ra6 a6_d a6 1k
+Ra5 a5_d a5 1k
+Ra4 a4_d a4 1k
+Ra3 a3_d a3 1k
+Ra2 a2_d a2 1k
+Ra1 a1_d a1 1k
+Ra0 a0_d a0 1k
+Rab7 ab7_d ab7 1k
+Rab6 ab6_d ab6 1k
+Rab5 ab5_d ab5 1k
+Rab4 ab4_d ab4 1k
+Rab3 ab3_d ab3 1k
+Rab2 ab2_d ab2 1k
+Rab1 ab1_d ab1 1k
+Rab0 ab0_d ab0 1k
+Rbyp byp 0 1k
+Vbypb bypb_d 0 {vdd}
+Rbypb bypb_d bypb 1k
 
 * Differential probe between amplifier and filter
 Vdp fp outp dc 0 ac {(probe==1)?1:0}
@@ -121,7 +161,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-
+@BALANCE@
 * Inject voltage, differential
 echo "stability: run 1 of 6"
 alterparam probe = 1

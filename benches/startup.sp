@@ -2,6 +2,7 @@ SABRIT start-up bench
 .include @HEADER@
 .include @NETLIST@
 .param gain_code=4 cap_code=3
+.param alc_code=0 ambient=0
 @FIXTURE@
 
 * Supply ramp, 0 to vdd in 1 us

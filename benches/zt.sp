@@ -1,5 +1,6 @@
 SABRIT transimpedance bench
 .param gain_code=4 cap_code=3
+.param alc_code=0 ambient=0
 .include $ROOT/benches/sabrit_fixture.inc
 
 * Supply

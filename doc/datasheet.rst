@@ -56,6 +56,13 @@ Ports
    * - cap[2:0]
      - digital output
      - Calibrated capacitor code
+   * - alc[7:0]
+     - digital input
+     - Ambient-light cancellation code, 1 µA a step. Taken on the rising clk edge at which
+       alc_load is high.
+   * - alc_load
+     - digital input
+     - Load strobe of alc[7:0], synchronous to clk
 
 Operating conditions
 --------------------

@@ -234,8 +234,8 @@ Review of the leaf layouts and the ambient-light cancellation DAC
 The plan's sections on the layout of the filter and the calibration path and on the ambient-light
 cancellation DAC were read against the specification and the rest of the plan. Nothing was
 simulated in that reading. Finding 21 came from reading the first circuit's replica netlist at the
-same time, with one MIM unit of each size extracted in Magic. The DAC is not built yet, so
-findings 17 to 19 stand in the pending list until its rows run.
+same time, with one MIM unit of each size extracted in Magic. Findings 17 to 19 are covered by
+the DAC's rows, which run at every corner with the DAC from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +254,10 @@ findings 17 to 19 stand in the pending list until its rows run.
      - The units are switched at their drains. The logic takes the code on one clock edge after
        alc_load and closes a switch across the filter's resistor for 32 cycles, so the line
        settles through the reference diode.
-     - The DAC's settling row from alc_load for 0 → 200 and 127 ↔ 128 at every corner with the
-       logic through d_cosim, and the logic bench's check of the load and the bypass time. Not
-       built yet (pending).
+     - Project row alc_settle (benches/settle.py) from alc_load for 0 → 200 and 127 ↔ 128 at
+       every corner with the logic through d_cosim, and the logic bench's checks of the load on
+       one edge and the 32-cycle bypass. The bypass was also found too weak at mid-rail at ss,
+       and the units' channel charge moves the line by up to 0.1 V (Design failures).
    * - 18
      - The residual after the nearest code is not 0.5 µA. A step 10% wide with +0.5 LSB of DNL at
        the MSB is 1.65 µA wide, which leaves 0.83 µA (41 mV at gain code 4) in its middle.
@@ -264,16 +265,21 @@ findings 17 to 19 stand in the pending list until its rows run.
      - The residual budget is half the largest step that the DAC's budget allows (about
        0.85 µA), and the IMD3 row with ambient sets the ambient in the middle of that step near
        200 µA.
-     - The residual and IMD3-with-ambient rows at every corner. Not built yet (pending).
+     - Project rows alc_residual and alc_imd3 (benches/ambient.py) at every corner, with the
+       ambient in the middle of the largest step with a carry into bit 3 or above between codes
+       190 and 210.
    * - 19
      - A noise bound of gm/Id ≤ 5 is twice too strict and costs the sink its headroom: the unit
        pinches off near 0.31 V, so the sink runs 2.4% low and misses sink against source by
        about 6 µA at full scale.
      - medium
      - Units at gm/Id ≈ 7, flat from 0.3 V, with the sink's headroom taken from the measured
-       trip point at each corner less the common-mode shift and the switch.
-     - The sink-against-source, DNL and noise-at-full-scale rows at every corner. Not built yet
-       (pending).
+       trip point at each corner less the common-mode shift and the switch. The kit's NMOS shows
+       1.75 to 2.2 times the long-channel thermal noise, so the built sink runs at gm/Id 4.5 to
+       5.3 (flat from 0.38 V at ss) and the source near 3.5 (Design failures).
+     - Project rows alc_sink_source, alc_dnl, alc_monotonic and alc_step_low and _high
+       (benches/alc.py, the DAC alone held 66 mV below the circuit's input common mode at gain
+       code 7) and alc_noise_share (benches/noise_alc.py) at every corner.
    * - 20
      - The six leaves do not fit 55,000 µm². The dummy rings turn about 300 MIM units into about
        428 slots, and the resistors, switches and comparator bring the total to 62,000 to

@@ -208,6 +208,104 @@ Planted fault that C1 did not show
    within about 0.75 fF of the bottom plate's, not 1.0 against 3.8 fF as for a bare unit. The
    fault now reverses the fixed part and is caught at 9.5%.
 
+Ambient-light cancellation DAC
+------------------------------
+
+The figures below come from testbenches of the DAC alone run in ngspice while it was designed
+(the units at 1 µA, the inputs held by 0 V sources), at the corner named. Those testbenches are
+not kept. The signed-off figures come from benches/alc.sp's command bench and the DAC's own
+configuration.
+
+Sink noise over budget at gm/Id of 7
+   The kit's nfet_01v8 shows about 2.2 times the long-channel thermal noise (1.75 for
+   nfet_01v8_lvt) and the source's pfet_01v8_lvt about 0.86. With units at gm/Id near 7 the DAC
+   alone took 35% of the shot noise of the 255 µA that it cancels at ff and 85 °C, against 25%.
+   The sink units are now nfet_01v8_lvt at gm/Id 4.5 to 6.0, which saturate from 0.27 V at ss,
+   and the source units are at gm/Id near 3.5, where their headroom is ample.
+
+Filter resistor noise on the gate lines
+   The plan sized the reference filter for the reference's own noise. At 100 kHz the filter
+   resistor's own noise dominates the line, and it falls only as the resistance rises. A 17 MΩ
+   chain of low-threshold PMOS with its gate at vss put 61% of the shot noise on the DAC at ff. No
+   poly resistor of the needed hundreds of megaohms fits, so each filter is now two long
+   nfet_01v8_lvt in weak inversion, whose gate sits one VGS above its line from a small current
+   into a wide diode, so its resistance tracks the line's voltage over the corners.
+
+PMOS filter off at the slow corner
+   A PMOS filter with its gate at vss suits the sink line, which sits near 0.83 V at every corner,
+   but the source line falls to 0.58 V at ss. There the filter had teraohms, and the gmin of the
+   line's junctions held the line 51 to 116 mV off its diode, so the source delivered 0.56 µA a
+   step. Both filters are now NMOS biased from their own line.
+
+Sink against source at 1.3% at ff
+   The NMOS copy that feeds the source's diode sat at the PMOS line (0.97 V at ff) while the sink
+   units sit behind their switches at the input common mode (0.6 V), so channel-length modulation
+   put the source 1.3% above the sink. A cascode biased from the sink filter's gate line now holds
+   the copy's drain near the sink units' level, and with the 1 µA units the difference fell to
+   0.02 µA at tt and 0.6 µA at ss at full scale.
+
+Source switch leakage at ff
+   A low-threshold PMOS drain switch leaked 35 µA into inn at ff with every bit off. The source
+   switches are now standard-threshold PMOS with their gates at vss when on, where they act as
+   cascodes, and the leakage is under 1 nA.
+
+Bypass switch off at mid-rail at ss
+   A minimum transmission gate of standard devices across each filter was nearly off at ss, where
+   the sink line sits at 0.85 V between the two thresholds. A load from 0 to 200 left the line
+   95 mV high after the bypass, and the sink ran 44% high. The bypass is now nfet_01v8_lvt and
+   pfet_01v8_lvt, and with the 1 µA units the same load settled to 1 µA in 1.9 to 3.2 µs over the
+   corners with the bypass open after 3.2 µs.
+
+Trapezoidal ringing at the switched drains
+   A transient of the DAC alone with 0 V sources right at its switches rang between two values
+   on alternate time steps after a code change, which read as a 50 µA error during the bypass.
+   The DAC-alone transients were run with Gear integration. In the whole circuit the inputs carry
+   capacitance and the ringing does not appear.
+
+Whole-circuit benches twice as slow with the DAC extracted
+   The first drawn DAC had one device for each 1 µA unit and each unit's switch, 1,256 devices
+   in the extracted netlist. A 9 µs transient of the whole circuit took 151 s with it against
+   50 s with the DAC as a schematic, at the same number of time steps, and the settling bench
+   took 30 minutes at tt. The switches were first drawn as fingers of up to 8 µm (799 devices,
+   99 s), and the units are now 4 µA devices of four times the width, with bits 0 and 1 as
+   stacks of four and two units in series.
+
+Narrow units off the wide units' density
+   With 1 µA units of the old width kept for bits 0 and 1 beside the new 4 µA units, the kit's
+   narrow-width terms put the small units 10% off, which gave 0.62 LSB of DNL at ss and a
+   sink-against-source error four times its allowance at code 3. Series stacks of the wide unit
+   keep one device width in the array, and their DNL is under 0.14 LSB.
+
+Source diode's drain off the units' drains
+   With the 4 µA units the balance of channel-length modulation moved, and sink against source
+   reached 1.15 times its allowance at ss. The source diode now has a copy of the source
+   switches in series, so its drain sits where the units' drains sit, and the ratio is 0.43 at
+   tt, 0.24 at ff and 0.50 at ss with the inputs held 66 mV below the input common mode.
+
+Metal2 spacing at the bypass switch (DAC layout)
+   The metal2 jogs from both strips of a 0.15 µm gate ran 0.185 µm past the strip and left
+   0.07 µm between them in Magic's DRC. The jog is now 0.32 µm high, so its via1 needs no overlap
+   towards the neighbouring strip.
+
+Metal1 sliver at a bias device (DAC layout)
+   The bulk via stack on a guard ring landed next to the vdd tie of the source strip. The bulk
+   pickup now keeps 0.7 µm from the ties as well.
+
+Poly spacing between the PMOS switch rows (DAC layout)
+   The rows were spaced by their metal1 alone, and poly past the diffusion left 0.14 µm against
+   the 0.21 µm rule. The rows are now spaced by metal1 and poly.
+
+Sink line shorted to the sink reference (DAC layout)
+   The lowest bus of the sink's top channel touched the metal2 gate pads of the top row, because
+   the channel's lower edge had no spacing, and LVS found ngate joined to nref. The edge is now
+   0.14 µm above the pads.
+
+Reference copy split into fingers (DAC layout)
+   XMCOPY drawn as two fingers of 3.05 µm gave a step of 1.136 µA at ff against 1.002 µA at tt,
+   and the row on the DAC alone failed at ff (1.17 of its allowance). The kit's pfet_01v8_lvt
+   models are binned by width, so every reference and filter device is now one finger at its
+   schematic width.
+
 Testbenches
 -----------
 
@@ -235,3 +333,15 @@ Fault on the bias mirror judged on start-up
    never settles gives no start-up value, and sign-off counts a run with no value as an error, not
    as a caught fault, so the fault check failed. The fault is now judged on the transimpedance row,
    which the dead amplifier moves to 106 dBΩ.
+
+Reset released on the first clock edge
+   The first settling bench released rst_n at the clock's first rising edge. The logic's reset
+   is asynchronous, but in d_cosim its registers only took it at a clock edge while rst_n was
+   low, and with no such edge they stayed unknown. The search never ended, so cal_done never rose,
+   while loads of the DAC's code still worked. The bench now releases rst_n on the fifth edge, as
+   the calibration bench does after four edges in reset.
+
+Settling window across an ambient change
+   The first settling bench measured the load from 0 to 200 up to the next load, across the
+   change of the ambient to the middle of the step from 127 to 128, and found the output 1.07 V
+   off at the window's end. The window now ends where the ambient starts to move.

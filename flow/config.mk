@@ -22,8 +22,8 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
 # The die is wide enough for two straps of each upper grid layer.
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 8 8 62 62
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 8 8 72 72
 export PLACE_DENSITY = 0.5
 
 # Per-corner slack after routing

@@ -10,7 +10,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # Drivers and loads of the analog top level
 # Each output drives one or two kit cells there and its wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cmp alc[*] alc_load}]
 set_load 0.03 [all_outputs]
 
 # Comparator decision
@@ -18,6 +18,12 @@ set_load 0.03 [all_outputs]
 # cycle later. The comparator's decision-time row allows 90 ns from the strobe.
 set_input_delay -clock clk -max 90 [get_ports cmp]
 set_input_delay -clock clk -min 1 [get_ports cmp]
+
+# DAC code from the host
+# The host launches alc and alc_load from its own registers on the rising clk
+# edge, and their wires get the same 10 ns as the outputs.
+set_input_delay -clock clk -max 10 [get_ports {alc[*] alc_load}]
+set_input_delay -clock clk -min 1 [get_ports {alc[*] alc_load}]
 
 # Asynchronous reset
 # rst_n is released through the synchroniser, so its release has no clock to

@@ -5,7 +5,8 @@
 * block is defined exactly once.
 
 .subckt sabrit_top vdd vss inp inn outp outn ibias gain2 gain1 gain0 clk clk_logic cmp_logic
-+ t6 t5 t4 t3 t2 t1 t0 rep_chg rep_dis cmp_clk cal_pd
++ t6 t5 t4 t3 t2 t1 t0 rep_chg rep_dis cmp_clk cal_pd alc7 alc6 alc5 alc4 alc3 alc2 alc1 alc0
++ alc_bypass
 
 * Place amplifier
 Xcore gp gn outp outn ibias vdd vss sabrit_core
@@ -27,6 +28,10 @@ Xc1 inp inn tt0 tt1 tt2 tt3 tt4 tt5 tt6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss sabr
 Xreplica vrep vhalf chgb dis pd pdb tt0 tt1 tt2 tt3 tt4 tt5 tt6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss
 + sabrit_replica
 Xcomparator vrep vhalf cmp_clock pd cmp_out vdd vss sabrit_comparator
+
+* Place ambient-light cancellation DAC
+Xalc inp inn ibias aa7 aa6 aa5 aa4 aa3 aa2 aa1 aa0 ab7 ab6 ab5 ab4 ab3 ab2 ab1 ab0 byp bypb vdd vss
++ sabrit_alc
 
 * Invert gain code bits
 Xgain_inv0 gain0 vss vss vdd vdd gain0_b sky130_fd_sc_hd__inv_1
@@ -77,6 +82,30 @@ Xcode_buf3 tb3 vss vss vdd vdd tt3 sky130_fd_sc_hd__inv_2
 Xcode_buf4 tb4 vss vss vdd vdd tt4 sky130_fd_sc_hd__inv_2
 Xcode_buf5 tb5 vss vss vdd vdd tt5 sky130_fd_sc_hd__inv_2
 Xcode_buf6 tb6 vss vss vdd vdd tt6 sky130_fd_sc_hd__inv_2
+
+* Make ALC code complements for the source switches
+Xalc_inv0 alc0 vss vss vdd vdd ab0 sky130_fd_sc_hd__inv_2
+Xalc_inv1 alc1 vss vss vdd vdd ab1 sky130_fd_sc_hd__inv_2
+Xalc_inv2 alc2 vss vss vdd vdd ab2 sky130_fd_sc_hd__inv_2
+Xalc_inv3 alc3 vss vss vdd vdd ab3 sky130_fd_sc_hd__inv_2
+Xalc_inv4 alc4 vss vss vdd vdd ab4 sky130_fd_sc_hd__inv_2
+Xalc_inv5 alc5 vss vss vdd vdd ab5 sky130_fd_sc_hd__inv_2
+Xalc_inv6 alc6 vss vss vdd vdd ab6 sky130_fd_sc_hd__inv_2
+Xalc_inv7 alc7 vss vss vdd vdd ab7 sky130_fd_sc_hd__inv_2
+
+* Drive ALC sink switches from the complements
+Xalc_buf0 ab0 vss vss vdd vdd aa0 sky130_fd_sc_hd__inv_2
+Xalc_buf1 ab1 vss vss vdd vdd aa1 sky130_fd_sc_hd__inv_2
+Xalc_buf2 ab2 vss vss vdd vdd aa2 sky130_fd_sc_hd__inv_2
+Xalc_buf3 ab3 vss vss vdd vdd aa3 sky130_fd_sc_hd__inv_2
+Xalc_buf4 ab4 vss vss vdd vdd aa4 sky130_fd_sc_hd__inv_2
+Xalc_buf5 ab5 vss vss vdd vdd aa5 sky130_fd_sc_hd__inv_2
+Xalc_buf6 ab6 vss vss vdd vdd aa6 sky130_fd_sc_hd__inv_2
+Xalc_buf7 ab7 vss vss vdd vdd aa7 sky130_fd_sc_hd__inv_2
+
+* Drive ALC filter bypass
+Xbypass_inv alc_bypass vss vss vdd vdd bypb sky130_fd_sc_hd__inv_2
+Xbypass_buf bypb vss vss vdd vdd byp sky130_fd_sc_hd__inv_2
 
 * Drive replica switches
 Xcharge_inv rep_chg vss vss vdd vdd chgb sky130_fd_sc_hd__inv_2
@@ -131,5 +160,23 @@ Cwsb5 sb5 vss 20f
 Cwsb6 sb6 vss 20f
 Cwsb7 sb7 vss 20f
 Cwclk clk_logic vss 30f
+Cwaa0 aa0 vss 20f
+Cwaa1 aa1 vss 20f
+Cwaa2 aa2 vss 20f
+Cwaa3 aa3 vss 20f
+Cwaa4 aa4 vss 20f
+Cwaa5 aa5 vss 20f
+Cwaa6 aa6 vss 20f
+Cwaa7 aa7 vss 20f
+Cwab0 ab0 vss 20f
+Cwab1 ab1 vss 20f
+Cwab2 ab2 vss 20f
+Cwab3 ab3 vss 20f
+Cwab4 ab4 vss 20f
+Cwab5 ab5 vss 20f
+Cwab6 ab6 vss 20f
+Cwab7 ab7 vss 20f
+Cwbyp byp vss 20f
+Cwbypb bypb vss 20f
 
 .ends sabrit_top

@@ -8,6 +8,7 @@ module sabrit_model (
     input  logic       rep_dis,
     input  logic       cmp_clk,
     input  logic       cal_pd,
+    input  logic [7:0] alc_code,
     output logic       cmp
 );
 
@@ -50,8 +51,13 @@ module sabrit_model (
   // Half-supply divider
   real divider_ratio = 0.5;  // vhalf over vdd, 1
 
+  // Ambient-light cancellation DAC
+  real alc_sink_step_a = 1.0252e-6;  // sink's end-point step, A
+  real alc_source_step_a = 1.0256e-6;  // source's end-point step, A
+
   // Supply currents
   real idd_core_a = 1.682e-3;  // amplifier and bias, A
+  real idd_alc_a = 17.46e-6;  // DAC references and filter bias, A
   real idd_divider_a = 44.95e-6;  // divider while calibrating, A
   real idd_comparator_a = 0.566e-6;  // comparator, mean over a trial, A
 
@@ -125,6 +131,9 @@ module sabrit_model (
     else if (name == "amp_ugf_hz") amp_ugf_hz = value;
     else if (name == "divider_ratio") divider_ratio = value;
     else if (name == "idd_core_a") idd_core_a = value;
+    else if (name == "idd_alc_a") idd_alc_a = value;
+    else if (name == "alc_sink_step_a") alc_sink_step_a = value;
+    else if (name == "alc_source_step_a") alc_source_step_a = value;
     else if (name == "idd_divider_a") idd_divider_a = value;
     else if (name == "idd_comparator_a") idd_comparator_a = value;
     else if (name == "replica_scale") replica_scale = value;
@@ -260,6 +269,33 @@ module sabrit_model (
     return 20.0 * $log10(highest / reference);
   endfunction
 
+  // Ambient cancellation
+  // The sink leaves inp and the source enters inn, so together they cancel a
+  // photocurrent of their mean; their difference flows as common mode.
+  function automatic real alc_cancelled_a(input int code);
+    return code * (alc_sink_step_a + alc_source_step_a) / 2.0;
+  endfunction
+
+  function automatic real residual_a(input real ambient_a, input int code);
+    return ambient_a - alc_cancelled_a(code);
+  endfunction
+
+  // Pick the code a host would: the one that leaves the least residual
+  // The cancelled current rises by one mean step a code, so the nearest code is
+  // the rounded ratio, held to the DAC's range.
+  function automatic int host_code(input real ambient_a);
+    int code;
+    code = $rtoi(ambient_a / alc_cancelled_a(1) + 0.5);
+    if (code < 0) code = 0;
+    if (code > 255) code = 255;
+    return code;
+  endfunction
+
+  // Differential output at DC for an ambient and a code
+  function automatic real output_v(input real ambient_a, input int code, input int gain_code);
+    return zt_ohm(0.0, code_of(cap_t), gain_code) * residual_a(ambient_a, code);
+  endfunction
+
   // Replica and comparator
   function automatic int code_of(input logic [6:0] thermometer);
     int code = 0;
@@ -313,11 +349,13 @@ module sabrit_model (
   end
 
   // Supply current
+  // The source's units draw their current from the supply; the sink's come from the input.
   function automatic real idd_a();
-    real replica_a;
-    if (cal_pd === 1'b1) return idd_core_a;
+    real replica_a, alc_a;
+    alc_a = idd_alc_a + ($isunknown(alc_code) ? 0.0 : alc_code * alc_source_step_a);
+    if (cal_pd === 1'b1) return idd_core_a + alc_a;
     replica_a = charging ? (vdd - replica_now()) / (REPLICA_UNITS * r_unit_ohm) : 0.0;
-    return idd_core_a + idd_divider_a + idd_comparator_a + replica_a;
+    return idd_core_a + alc_a + idd_divider_a + idd_comparator_a + replica_a;
   endfunction
 
 endmodule

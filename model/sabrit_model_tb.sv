@@ -18,19 +18,25 @@ module sabrit_model_tb;
   logic       rep_dis;
   logic       cmp_clk;
   logic       cal_pd;
+  logic [7:0] alc_code;
+  logic       alc_bypass;
   string      path;
 
   sabrit_cal search (
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .alc(8'd0),
+      .alc_load(1'b0),
       .cap(cap),
       .cap_t(cap_t),
       .cal_done(cal_done),
       .rep_chg(rep_chg),
       .rep_dis(rep_dis),
       .cmp_clk(cmp_clk),
-      .cal_pd(cal_pd)
+      .cal_pd(cal_pd),
+      .alc_code(alc_code),
+      .alc_bypass(alc_bypass)
   );
 
   sabrit_model model (
@@ -40,6 +46,7 @@ module sabrit_model_tb;
       .rep_dis(rep_dis),
       .cmp_clk(cmp_clk),
       .cal_pd(cal_pd),
+      .alc_code(alc_code),
       .cmp(cmp)
   );
 
@@ -92,6 +99,34 @@ module sabrit_model_tb;
                model.peaking_db(int'(cap), gain_code));
   endtask
 
+  // Print the worst residual over the ambient range at every gain code
+  // The host picks the code nearest each ambient, which runs from 0 to the
+  // DAC's full scale in 10 nA steps.
+  task automatic print_ambient();
+    real full_scale_a, ambient_a, residual_a, worst_a, worst_v;
+    int  code, worst_code;
+
+    full_scale_a = model.alc_cancelled_a(255);
+    $display("ambient full_scale_ua %0.4f sink_step_ua %0.5f source_step_ua %0.5f", full_scale_a * 1.0e6,
+             model.alc_sink_step_a * 1.0e6, model.alc_source_step_a * 1.0e6);
+    for (int gain_code = 0; gain_code < 8; gain_code++) begin
+      worst_a = 0.0;
+      worst_code = 0;
+      for (int step = 0; step * 10.0e-9 <= full_scale_a; step++) begin
+        ambient_a = step * 10.0e-9;
+        code = model.host_code(ambient_a);
+        residual_a = model.residual_a(ambient_a, code);
+        if ($abs(residual_a) > $abs(worst_a)) begin
+          worst_a = residual_a;
+          worst_code = code;
+        end
+      end
+      worst_v = model.zt_ohm(0.0, int'(cap), gain_code) * worst_a;
+      $display("ambient gain %0d worst_ua %0.5f worst_mv %0.4f code %0d", gain_code, worst_a * 1.0e6,
+               worst_v * 1.0e3, worst_code);
+    end
+  endtask
+
   initial begin
     string draws;
 
@@ -109,6 +144,7 @@ module sabrit_model_tb;
                model.bandwidth_hz(code, NOMINAL_GAIN) / 1.0e6);
 
     if ($test$plusargs("gains")) print_gains();
+    if ($test$plusargs("ambient")) print_ambient();
     if ($value$plusargs("draws=%s", draws)) run_draws(draws);
     $finish;
   end

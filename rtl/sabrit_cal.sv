@@ -7,14 +7,20 @@ module sabrit_cal #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic [7:0] alc,
+    input  logic       alc_load,
     output logic [2:0] cap,
     output logic [6:0] cap_t,
     output logic       cal_done,
     output logic       rep_chg,
     output logic       rep_dis,
     output logic       cmp_clk,
-    output logic       cal_pd
+    output logic       cal_pd,
+    output logic [7:0] alc_code,
+    output logic       alc_bypass
 );
+
+  localparam int BYPASS_CYCLES = 32;
 
   typedef enum logic [2:0] {
     START,
@@ -33,6 +39,7 @@ module sabrit_cal #(
   logic       search_rst_n;
   logic       clock_enable;
   logic       gated_clk;
+  logic [$clog2(BYPASS_CYCLES)-1:0] bypass_count;
 
   // Synchronise the reset release
   // The synchroniser runs on the free clock, so a reset after cal_done restarts the search.
@@ -42,8 +49,10 @@ module sabrit_cal #(
       .sync_rst_n(search_rst_n)
   );
 
-  // Gate the clock once the code is held
-  assign clock_enable = !cal_done;
+  // Gate the clock once the code is held and the DAC is idle
+  // alc_load opens the gate directly, so a load after cal_done is taken on the
+  // next edge. The gate's latch passes it while clk is low.
+  assign clock_enable = !cal_done || alc_load || alc_bypass;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .GCLK(gated_clk),
@@ -120,6 +129,22 @@ module sabrit_cal #(
 
         default: state <= DONE;
       endcase
+    end
+
+  // Load the ambient-light DAC code and hold its reference bypass
+  // The bypass is counted from the last load edge or from the reset's release.
+  always_ff @(posedge gated_clk or negedge search_rst_n)
+    if (!search_rst_n) begin
+      alc_code     <= '0;
+      alc_bypass   <= 1'b1;
+      bypass_count <= '0;
+    end else if (alc_load) begin
+      alc_code     <= alc;
+      alc_bypass   <= 1'b1;
+      bypass_count <= '0;
+    end else if (alc_bypass) begin
+      bypass_count <= bypass_count + 1'b1;
+      if (bypass_count == BYPASS_CYCLES - 1) alc_bypass <= 1'b0;
     end
 
   // Decode the thermometer for the banks

@@ -181,3 +181,26 @@ def test_missed_rows_are_listed(tmp_path):
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(RecordError):
         model_records.missed_rows([str(tmp_path / "fit_tt.log")])
+
+
+def ambient_lines(gains=range(8)):
+    head = "ambient full_scale_ua 261.4700 sink_step_ua 1.02520 source_step_ua 1.02560\n"
+    return head + "".join(f"ambient gain {code} worst_ua -0.51270 worst_mv -{10 + code:.4f} code 245\n"
+                          for code in gains)
+
+
+def test_ambient_record_is_read():
+    (full_scale, sink, source), rows = model_records.read_ambient(ambient_lines())
+    assert full_scale == pytest.approx(261.47)
+    assert sink == pytest.approx(1.0252) and source == pytest.approx(1.0256)
+    assert rows[7] == pytest.approx((-0.5127, -17.0, 245))
+
+
+@pytest.mark.parametrize("text", [
+    ambient_lines(range(7)),
+    ambient_lines().replace("ambient full_scale_ua", "ambient full_range_ua"),
+    ambient_lines().replace("worst_mv -13.0000", "worst_mv none"),
+])
+def test_missing_or_garbled_ambient_record_fails(text):
+    with pytest.raises(RecordError):
+        model_records.read_ambient(text)

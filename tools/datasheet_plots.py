@@ -19,12 +19,13 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from sabrit_bench import netlist_note  # noqa: E402
-from sabrit_measure import (MeasureError, bandwidth_and_peaking, crossing_times,  # noqa: E402
+from sabrit_measure import (MeasureError, dac_figures, bandwidth_and_peaking, crossing_times,  # noqa: E402
                             first_rise, read_wrdata)
 from record_runs import RecordError, read_text  # noqa: E402
 from stability_post import crossings, loop_phase, read_loop, worst_crossing  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "sabrit.limits.toml")
+PROJECT_ROWS = os.path.join(ROOT, "signoff", "sabrit.toml")
 LAYOUT_PICTURE = os.path.join(ROOT, "doc", "sabrit_core_layout.png")
 LIMIT_BYTES = 150_000
 
@@ -492,19 +493,64 @@ def plot_imd3(runs, doc):
     ])
 
 
+def plot_alc_dnl(runs, doc):
+    limit = spec_bound("alc_dnl", "max", PROJECT_ROWS)
+    fig, axes = new_figure(rows=2)
+    folders = []
+    print("datasheet_plots: ALC DNL against code")
+
+    # Draw each side at each corner
+    for corner in CORNERS:
+        folder = run_folder(runs, "alc", "alc", corner)
+        folders.append(folder)
+        record = read_wrdata(os.path.join(folder, "alc_block.dat"), ["v-sweep", "sink", "source"])
+        codes = record["v-sweep"]
+        figures = dac_figures(codes, record["sink"], record["source"])
+        for axis, side in zip(axes, ("sink", "source")):
+            current = record[side]
+            lsb = (current[-1] - current[0]) / codes[-1]
+            axis.plot(codes[1:], np.diff(current) / lsb - 1, color=CORNER_COLOURS[corner], linewidth=1.0,
+                      label=f"{corner}, step {figures[side + '_step_ua']:.3f} µA")
+        print(f"  {corner}: worst DNL {figures['dnl_lsb']:.4f} LSB, steps {figures['sink_step_ua']:.4f} "
+              f"and {figures['source_step_ua']:.4f} uA")
+
+    # Mark the limits
+    for axis, side in zip(axes, ("Sink", "Source")):
+        for bound in (-limit, limit):
+            axis.axhline(bound, color="black", linewidth=0.8, linestyle="--")
+        axis.set_ylim(-1.25 * limit, 1.25 * limit)
+        axis.set_ylabel(f"{side} DNL (LSB)")
+        axis.legend(loc="lower right", ncol=3)
+    axes[-1].set_xlim(0, 256)
+    axes[-1].set_xticks([0, 32, 64, 96, 128, 160, 192, 224, 256])
+    axes[-1].set_xlabel("ALC code")
+    axes[0].set_title("ALC DAC differential nonlinearity, every code\n"
+                      "inputs held 66 mV below the input common mode at gain code 7, dc sweep")
+    finish(fig, os.path.join(doc, "datasheet_alc_dnl.png"), [
+        transistor_note(folders),
+        f"The dashed lines are the row's ±{limit:g} LSB.",
+        "Runs " + ", ".join(relative(folder) for folder in folders),
+    ])
+
+
 PLOTS = [plot_gain_codes, plot_calibration_response, plot_search, plot_loop_gain, plot_noise,
-         plot_imd3]
+         plot_imd3, plot_alc_dnl]
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: datasheet_plots.py RUNS DOC", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: datasheet_plots.py RUNS DOC [PLOT ...]", file=sys.stderr)
         return 2
-    runs, doc = argv
+    runs, doc, wanted = argv[0], argv[1], argv[2:]
+    plots = {plot.__name__.removeprefix("plot_"): plot for plot in PLOTS}
+    unknown = [name for name in wanted if name not in plots]
+    if unknown:
+        print(f"datasheet_plots: no plot {unknown}; the plots are {sorted(plots)}", file=sys.stderr)
+        return 2
     plt.rcParams.update(STYLE)
     try:
-        for plot in PLOTS:
-            plot(runs, doc)
+        for name in wanted or plots:
+            plots[name](runs, doc)
         size = check_size(LAYOUT_PICTURE)
         print(f"datasheet_plots: {relative(LAYOUT_PICTURE)} is {size / 1000:.0f} kB")
     except (DatasheetError, MeasureError, RecordError) as error:

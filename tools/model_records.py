@@ -219,6 +219,22 @@ def read_gains(text):
     return [rows[code] for code in GAIN_CODES]
 
 
+def read_ambient(text):
+    """Full scale and steps, and the worst residual at every gain code, printed by the testbench."""
+    found = re.search(r"^ambient full_scale_ua (\S+) sink_step_ua (\S+) source_step_ua (\S+)$", text,
+                      re.MULTILINE)
+    if not found:
+        raise RecordError("the testbench printed no DAC full scale")
+    try:
+        scale = tuple(float(value) for value in found.groups())
+    except ValueError as error:
+        raise RecordError(f"garbled DAC line: {found.group(0)}") from error
+    rows = printed_rows(text, "ambient gain", ["worst_ua", "worst_mv", "code"])
+    if sorted(rows) != list(GAIN_CODES):
+        raise RecordError(f"gain codes {sorted(rows)} were printed, 0 to 7 expected")
+    return scale, [rows[code] for code in GAIN_CODES]
+
+
 # Records
 
 def mismatch_record(folder):
@@ -358,12 +374,35 @@ def gain_record(folder):
     return lines
 
 
+def ambient_record(folder):
+    lines = [f"Runs on the sources of commit {source_commit()}.", ""]
+    for corner in CORNERS:
+        parameters, run, fit = fit_run(folder, corner)
+        print(f"model_records: ambient range at {corner}", file=sys.stderr, flush=True)
+        (full_scale, sink, source), rows = read_ambient(run_testbench(parameters, ["+ambient"]))
+        body = [[str(code), f"{worst_ua:+.4f}", f"{worst_mv:+.2f}", str(int(found_code))]
+                for code, (worst_ua, worst_mv, found_code) in zip(GAIN_CODES, rows)]
+        lines += [f"{corner}: model fitted in ``{os.path.relpath(run, ROOT)}`` and calibrated to code "
+                  f"{int(fit['model_code'])}. The DAC's fitted steps are {sink:.4f} µA (sink) and "
+                  f"{source:.4f} µA (source), and its full scale {full_scale:.2f} µA.", ""]
+        lines += list_table(["Gain code", "Worst residual (µA)", "Output (mV)", "At ALC code"],
+                            body, [10, 18, 14, 12])
+        lines += [""]
+    logs = [os.path.join(folder, f"fit_{corner}.log") for corner in CORNERS]
+    lines += ["Rows missed in these runs:", ""]
+    lines += [f"- {line}" for line in missed_rows(logs)] or ["- none"]
+    return lines
+
+
+RECORDS = {"mismatch": mismatch_record, "gain": gain_record, "ambient": ambient_record}
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("mismatch", "gain"):
-        print("usage: model_records.py mismatch|gain DOCUMENT FOLDER", file=sys.stderr)
+    if len(argv) != 4 or argv[1] not in RECORDS:
+        print("usage: model_records.py mismatch|gain|ambient DOCUMENT FOLDER", file=sys.stderr)
         return 2
     mode, document, folder = argv[1:]
-    lines = mismatch_record(folder) if mode == "mismatch" else gain_record(folder)
+    lines = RECORDS[mode](folder)
     write_record(document, f"model {mode}", [line.rstrip() for line in lines], f"make model-{mode}",
                  tool="tools/model_records.py")
     return 0

@@ -2,7 +2,7 @@
 
 SABRIT is a filtering photodiode transimpedance amplifier for a wearable pulse-oximetry chip, built on SKY130. It converts the current of a photodiode into a differential voltage with 94 dBΩ of gain and a second-order low-pass response at 1 MHz, and it calibrates that bandwidth at every power-up. It runs from 1.71 to 1.89 V over −20 to 85 °C.
 
-The signal path is a fully differential multiple-feedback (MPFB) low-pass filter around a pseudo-differential amplifier of three inverter stages with nested and reversed nested Miller compensation. Inverter networks hold the common mode of the first two stages, and a resistor-sensed inverter loop holds the output common mode. R3 sets the gain in eight steps of 2 dB, and the two filter capacitors are 3-bit banks switched by one code, so Q holds while the pole moves. At power-up a replica of the C2 bank and the resistor unit is charged for eight cycles of the 10 MHz clock and compared with half the supply, and the search logic picks the capacitor code.
+The signal path is a fully differential multiple-feedback (MPFB) low-pass filter around a pseudo-differential amplifier of three inverter stages with nested and reversed nested Miller compensation. Inverter networks hold the common mode of the first two stages, and a resistor-sensed inverter loop holds the output common mode. R3 sets the gain in eight steps of 2 dB, and the two filter capacitors are 3-bit banks switched by one code, so Q holds while the pole moves. An 8-bit current DAC at the inputs cancels up to 255 µA of ambient photocurrent in 1 µA steps, with a sink on inp and a matched source into inn, at the code that the host loads. At power-up a replica of the C2 bank and the resistor unit is charged for eight cycles of the 10 MHz clock and compared with half the supply, and the search logic picks the capacitor code.
 
 ```
                         +----------- R3 (gain bank) -----------+
@@ -15,13 +15,15 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
          (5 pF)         |                 | stages|----+-------+----o outn
             |           |                 |       |    |       |
   inn  o----+---------- x- --R2----- g- --+-------+    |       |
-                        |            |                 |       |
-                        |            +---- C2 bank ----+       |
-                        +----------- R3 (gain bank) -----------+
+            |           |            |                 |       |
+            |           |            +---- C2 bank ----+       |
+            |           +----------- R3 (gain bank) -----------+
+            |
+   ALC DAC: sink of 1 uA steps on inp, matched source into inn (alc[7:0])
 
   replica RC + VDD/2 divider --> StrongARM comparator --> sabrit_cal --> capacitor code
        ^                                                     |           (C1, C2, replica)
-       +------------- charge, discharge, strobe -------------+
+       +------------- charge, discharge, strobe -------------+           ALC code, bypass
 ```
 
 ## Blocks
@@ -35,8 +37,9 @@ The signal path is a fully differential multiple-feedback (MPFB) low-pass filter
 | sabrit_c2_bank | ip/filter/sabrit_c2_bank.spice, layout/sabrit_c2_bank.tcl | Feedback capacitor bank of one side, the same unit, switched on the g side |
 | sabrit_replica | ip/cal/sabrit_replica.spice, layout/sabrit_replica.tcl | Replica of C2's bank with its charge string, charge and discharge switches, VDD/2 divider with a reservoir that copies the replica bank |
 | sabrit_comparator | ip/cal/sabrit_comparator.spice, layout/sabrit_comparator.tcl | StrongARM comparator with SR latch |
-| sabrit_top | ip/sabrit_top.spice | Analog top level with the gain decoder and switch drivers in kit standard cells |
-| sabrit_cal | rtl/sabrit_cal.sv, rtl/sabrit_reset_sync.sv | Successive-approximation search, reset synchroniser, thermometer decoder, power-down and clock gating |
+| sabrit_alc | ip/alc/sabrit_alc.spice, layout/sabrit_alc.tcl | Ambient-light cancellation DAC: 4 µA units in binary groups with bits 0 and 1 as series stacks, sink on inp and source into inn, references mirrored from the header line, filtered gate lines with their bypass switches |
+| sabrit_top | ip/sabrit_top.spice | Analog top level with the gain decoder and the switch drivers of the banks, the replica and the DAC in kit standard cells |
+| sabrit_cal | rtl/sabrit_cal.sv, rtl/sabrit_reset_sync.sv | Successive-approximation search, reset synchroniser, thermometer decoder, the DAC's code register and filter bypass, power-down and clock gating |
 | sabrit_model | model/sabrit_model.sv | Real-number model of the filter, replica, comparator and supply current, fitted at each corner by the model bench |
 
 ## Ports and use
