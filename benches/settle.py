@@ -18,15 +18,16 @@ FIRST_EDGE = 1.2e-6
 RELEASE = 1.6e-6
 
 # Loads: (rising edge that takes the code, code, measured)
-# The first load follows cal_done, which comes 39 cycles after the release.
-# 127 is loaded once without a measurement, so that 128 and 127 start settled.
-LOADS = [(6.0e-6, 200, True), (13.0e-6, 127, False), (18.0e-6, 128, True), (23.0e-6, 127, True)]
+# 127 is loaded during the search, which it does not disturb, so that 128 and
+# 127 start settled after cal_done (39 cycles after the release). Code 0 is
+# loaded as the ambient rises to 200 uA, and 200 follows once the output has
+# saturated.
+LOADS = [(2.5e-6, 127, False), (5.7e-6, 128, True), (11.1e-6, 127, True), (16.5e-6, 0, False),
+         (17.5e-6, 200, True)]
 
-# Ambient: none during the search, 200 uA from 1 us before the first load, then
-# the middle of the step from 127 to 128
-AMBIENT_RISE = (4.7e-6, 5.0e-6)
-AMBIENT_STEP = (12.0e-6, 12.3e-6)
-STOP = 28.0e-6
+# Ambient: the middle of the step from 127 to 128, then 200 uA
+AMBIENT_STEP = (16.5e-6, 16.8e-6)
+STOP = 23.0e-6
 
 
 def code_sources(vdd):
@@ -84,8 +85,7 @@ def main():
     print(f"ambient_middle_ua = {middle * 1e6:.3f}")
 
     # Loads in one transient
-    points = [(0.0, 0.0), (AMBIENT_RISE[0], 0.0), (AMBIENT_RISE[1], currents[200]),
-              (AMBIENT_STEP[0], currents[200]), (AMBIENT_STEP[1], middle)]
+    points = [(0.0, middle), (AMBIENT_STEP[0], middle), (AMBIENT_STEP[1], currents[200])]
     ramp = " ".join(f"{time:.9e} {current:.9e}" for time, current in points)
     deck_values = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
                    "VVP": vvp, "RELEASE": f"{RELEASE:g}"}
@@ -97,8 +97,9 @@ def main():
     time = record["time"]
     output = record["v(outp)"] - record["v(outn)"]
     done = time[np.nonzero(record["v(cal_done)"] > vdd / 2)[0]]
-    if len(done) == 0 or done[0] > LOADS[0][0] - PERIOD:
-        raise MeasureError("cal_done does not rise before the first load")
+    first_measured = min(edge for edge, _, measured in LOADS if measured)
+    if len(done) == 0 or done[0] > first_measured - PERIOD:
+        raise MeasureError("cal_done does not rise before the first measured load")
 
     # Settling of each measured load, to 1 LSB of the input current
     tolerance = abs(slope) * 1e-6
@@ -109,8 +110,8 @@ def main():
         stop = LOADS[index + 1][0] - PERIOD if index + 1 < len(LOADS) else time[-1]
         if start < AMBIENT_STEP[0] < stop:
             stop = AMBIENT_STEP[0]
-        final = slope * (ambient[code] - currents[code])
         if measured:
+            final = slope * (ambient[code] - currents[code])
             taken = settle_time(time, output, final, tolerance, start, stop)
             print(f"settle_{previous}_{code}_us = {taken * 1e6:.3f}")
             worst = max(worst, taken)

@@ -204,6 +204,54 @@ analog block from its extracted layout.
 
    Response at gain code 4 before calibration (reset code 3) and after it, at the three corners.
 
+Ambient-light cancellation
+--------------------------
+
+Ambient light adds a DC photocurrent that R3 turns into a differential DC output, and at gain
+code 4 about 6 µA of it uses up the output's linear range. An 8-bit current DAC at the inputs
+removes it before the gain: a sink of alc[7:0] steps from inp to vss and a matched source of the
+same current from vdd into inn, about 1 µA a step, so it cancels up to about 255 µA. Measure the
+output between LED pulses, work out the photocurrent from the transimpedance, and load the code
+that leaves the least residual. At code 0 every unit is off and the DAC draws only its reference
+current. The calibration does not use the signal path, so it runs at any ALC code.
+
+The units mirror the header line (ibias) through references whose gate lines are filtered by
+resistors of hundreds of megaohms, which keeps the reference's noise off the inputs. When a code
+changes, the switched units move their gate lines by up to 0.1 V, so the logic closes a switch
+across each filter for 32 clock cycles, and the lines settle through their diodes.
+
+.. list-table:: Loading a code
+   :header-rows: 1
+   :widths: 26 16 58
+
+   * - Step
+     - Clock cycles
+     - What happens
+   * - Set alc[7:0], raise alc_load
+     - before an edge
+     - Both come from the host's registers on a rising clk edge and must reach the logic within
+       10 ns. alc_load opens the logic's clock gate, so a load works after cal_done too.
+   * - Load
+     - 1
+     - Every bit of the code changes on the first rising edge at which alc_load is high. Lower
+       alc_load after that edge; while it stays high the same code is loaded again.
+   * - Bypass
+     - 32
+     - The filters are bypassed from the load edge. A new load restarts the 32 cycles.
+   * - Settled
+     -
+     - The output is within 1 LSB (the transimpedance times 1 µA) of its final value 1.5 to
+       2.6 µs after alc_load rises at tt.
+
+Keep clk running for the 32 cycles after a load. After that the logic stops its clock again.
+rst_n sets the code to 0 and runs the bypass for 32 cycles after its release, so the lines are
+set at power-up. A code can be loaded during a search without disturbing it.
+
+.. figure:: datasheet_alc_dnl.png
+   :width: 640
+
+   Differential nonlinearity of the sink and the source at every code, at the three corners.
+
 Electrical characteristics
 --------------------------
 

@@ -15,7 +15,7 @@ from alc import read_level  # noqa: E402
 from ambient import dac_currents, largest_step  # noqa: E402
 from model import alc_step  # noqa: E402
 from noise_alc import dac_noise_share, read_values  # noqa: E402
-from settle import code_sources, settle_time  # noqa: E402
+from settle import LOADS, code_sources, settle_time  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "alc")
 CODES = np.arange(256)
@@ -171,4 +171,4 @@ def test_code_sources_set_each_bit_and_one_load_pulse_a_code():
     bit7 = [line for line in lines if line.startswith("Valc_in7 ")][0]
     assert "1.8000" in bit7
     load = lines[-1]
-    assert load.startswith("Valc_load ") and load.count("1.8000") == 8
+    assert load.startswith("Valc_load ") and load.count("1.8000") == 2 * len(LOADS)
