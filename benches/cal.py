@@ -10,20 +10,16 @@ from sabrit_bench import ROOT, fill, fixture, powerup, simulate
 from sabrit_measure import (MeasureError, bandwidth_and_peaking, first_rise, read_wrdata, transfer,
                             write_columns)
 
-# Tone plan: whole periods of 100 kHz in a 10 us window, every 100 kHz to 1.3 MHz
-# A 20 us window on a 50 kHz grid gave bandwidths 0.2% higher at tt, slow and
-# fast, and each run took 1.6 times as long, which set the time of the whole
-# sign-off run.
-TONES = [100e3, 200e3, 300e3, 400e3, 500e3, 600e3, 700e3, 800e3, 900e3, 1000e3, 1100e3, 1200e3,
-         1300e3, 1500e3, 2000e3]
+# Tone plan: whole periods of 50 kHz in a 20 us window, dense around 1 MHz
+TONES = [50e3, 100e3, 200e3, 300e3, 400e3, 500e3, 550e3, 600e3, 650e3, 700e3, 750e3, 800e3,
+         850e3, 900e3, 950e3, 1000e3, 1050e3, 1100e3, 1150e3, 1200e3, 1300e3, 1500e3, 2000e3]
 TONE_AMPLITUDE = 40e-9
-WINDOW = 10e-6
+WINDOW = 20e-6
 
 # Run timing
-# The filter settles within 1 us of the held code's switching at cal_done.
 RESET_RELEASE = 2e-6
-SETTLE_AFTER_DONE = 2e-6
-STOP = 18.5e-6
+SETTLE_AFTER_DONE = 4e-6
+STOP = 34e-6
 TARGET_MHZ = 1.0
 
 def schroeder_phases(count):
