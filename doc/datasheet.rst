@@ -37,7 +37,7 @@ Ports
      - Photodiode, connected between the two inputs. The inputs sit at the output common mode.
    * - outp, outn
      - analog output
-     - Differential output, 2 pF load on each side
+     - Differential output, at most 2 pF on each side
    * - ibias
      - analog
      - 10 µA drawn out of the pin
@@ -97,8 +97,11 @@ Operating conditions
      -
    * - Load on each output
      -
-     - 2 pF
      -
+     - 2 pF
+
+The phase margin is held with 2 pF on each output. A heavier load lowers the phase margin, which
+falls below the specification's 50° at the fast corner.
 
 The calibration counts its charge time in clock cycles, so the clock's frequency sets the
 target of the search. A clock 1% fast makes the calibrated bandwidth about 1% high.
@@ -213,7 +216,9 @@ removes it before the gain: a sink of alc[7:0] steps from inp to vss and a match
 same current from vdd into inn, about 1 µA a step, so it cancels up to about 255 µA. Measure the
 output between LED pulses, work out the photocurrent from the transimpedance, and load the code
 that leaves the least residual. At code 0 every unit is off and the DAC draws only its reference
-current. The calibration does not use the signal path, so it runs at any ALC code.
+current. The DAC's noise at the inputs and the current that its source draws from vdd grow with
+the code, so the input-referred noise and the supply current of the electrical characteristics
+hold at ALC code 0. The calibration does not use the signal path, so it runs at any ALC code.
 
 The units mirror the header line (ibias) through references whose gate lines are filtered by
 resistors of hundreds of megaohms, which keeps the reference's noise off the inputs. When a code

@@ -345,3 +345,10 @@ Settling window across an ambient change
    The first settling bench measured the load from 0 to 200 up to the next load, across the
    change of the ambient to the middle of the step from 127 to 128, and found the output 1.07 V
    off at the window's end. The window now ends where the ambient starts to move.
+
+Coarser multitone that missed the peaking
+   To shorten the calibration bench, its multitone was cut to a 10 µs window on a 100 kHz grid,
+   which took 37 to 40% less time a run and gave bandwidths 0.2% lower at tt, slow and fast. The
+   grid no longer resolves the peaking of a second-order response with a Q of 0.9 (0.652 dB
+   against 0.688 dB, where the measurement test allows 0.03 dB), because no tone falls near the
+   peak. The bench keeps its 20 µs window on a 50 kHz grid.

@@ -122,7 +122,7 @@ Each drawn block is signed off on its own, with DRC in KLayout and Magic, LVS, e
 
 R2's row is exact because the drawn unit is the kit's unit and wire resistance is not extracted, so it catches a wrong unit or topology only. The printed stretch row of C1, its levels with the photodiode against C2's, reads +0.82% at tt, +2.15% at slow and −0.63% at fast in the same CI run. At slow it lies outside its ±2% band and is printed as missed, because the fixed 5 pF photodiode is a smaller share where the MIM reads high.
 
-The same CI run planted eleven faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 in the gain bank's schematic, which its layout then draws too, fails the smallest gain step (−1.92 dB). Opening the bias mirror fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 17 units instead of 28 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.280 to 1.528 MHz, above its row at every corner. A charge count one cycle long gives the logic bench 104 failures. In the layouts, typing outp for outn in the core's trunk list, taking every tap stub of the gain bank from the bottom of its column, stopping the replica's top-plate bridges one row short, and placing each stub via of the comparator at the top of its stub all fail LVS of their block. Typing all 60 fixed units of C1 in one orientation fails its parasitic row at 9.5%.
+The same CI run planted nine faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 in the gain bank's schematic, which its layout then draws too, fails the smallest gain step (−1.92 dB). Opening the bias mirror fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 17 units instead of 28 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.280 to 1.528 MHz, above its row at every corner. A charge count one cycle long gives the logic bench 104 failures. In the layouts, typing outp for outn in the core's trunk list, taking every tap stub of the gain bank from the bottom of its column, stopping the replica's top-plate bridges one row short, and placing each stub via of the comparator at the top of its stub all fail LVS of their block. Typing all 60 fixed units of C1 in one orientation fails its parasitic row at 9.5%.
 
 ## Layout and areas
 
@@ -135,6 +135,7 @@ Each analog block is drawn by its own short Magic Tcl script in `layout/`, from 
 | sabrit_c1_bank | 14 × 9 units in mirrored pairs inside a ring of dummy units, the two plate orientations in a checkerboard in every part, vss shields between rows, and equal plate columns for both sides of each segment |
 | sabrit_c2_bank | One array with a ring of dummy units, every top plate on g or a segment plate and every bottom plate on out, the switches under their columns |
 | sabrit_replica | The replica and its vhalf reservoir in one array on C2's unit cell and pitch (13.05 × 11.6 µm), columns in replica and reservoir pairs with one centroid, one dummy ring; the divider's upper and lower units alternating in one row with dummies, and the charge string in a second row |
+| sabrit_alc | A sink array of 7 × 11 units and a source array of 9 × 9 units, each in a dummy ring, with every bit, reference pair and series stack centred on its array's middle (bit 2 in the centre, the stacks of bits 0 and 1 in the centre row); the drain switches in one row a side on the input strap, inp and inn on equal trunks beside the axis, and the filtered gate lines shielded from the switch drives by the supplies |
 | sabrit_comparator | The input pair as a cross-coupled quad over two rows, each latch pair in common centroid, all with dummies and mirror-symmetric wiring with the supplies as shields |
 
 The six leaves drawn in this step take 96,340 µm² together, 31,340 µm² (48%) over the 65,000 µm² of SABRIT architecture (section Layout of the filter and the calibration path). The budget assumed a 133 µm² slot for each MIM unit. Magic's rules keep a MIM 1.34 µm from another plate's metal3, and the top plate's contact takes no via4 over it, so C2 and the replica need 151 µm² a slot and C1, whose units are mirrored in pairs, about 147 µm². The replica holds its 100 units in 162 slots with its dummy ring, because each segment takes the foot of one column of a replica and reservoir pair, and its two resistor rows run under the array. The comparator takes 7,920 µm² for its shielded, mirrored channels, which brought its offset from 9.6 mV at slow on its first extraction to under 1 mV without mismatch. With the core, the seven blocks take 146,297 µm².
@@ -166,6 +167,22 @@ Where the search had room, the extracted blocks moved the bandwidth after calibr
 
 Five records are made outside CI, all with every analog block extracted. `make crossings` (doc/crossings.rst) meets every binding row at four crossings of supply, temperature and passives; the comparator's offset at fast_high_passives comes nearest its limit, at −4.61 to +2.53 mV. `make mismatch` (doc/crossings.rst) gives 0.973 to 1.045 MHz at slow (code 1 in 26 samples and code 0 in 4) and 1.015 to 1.024 MHz at fast (code 6 in all) over 30 samples each. `make imd3-sweep` (doc/imd3_sweep.rst) finds the largest output of each tone for −60 dBc at 1.15 Vpp at slow, 1.00 Vpp at tt and 0.67 Vpp at fast. `make model-mismatch` and `make model-gain` (doc/model_records.rst) run on the model: over 1000 draws of the comparator offset, the divider ratio and the replica-against-filter error at their measured spreads, 82 draws at slow turn from code 0 to code 1 and none changes the code at tt or fast, every draw stays inside the bandwidth row, and the model's transimpedance is within 0.005 dB of the zt bench at every gain code.
 
+## Ambient-light cancellation DAC
+
+sabrit_alc sinks alc_code steps from inp to vss and sources the same from vdd into inn, about 1 µA a step. Its units are 4 µA devices (nfet_01v8_lvt 3/12 µm for the sink, pfet_01v8_lvt 4/8 µm for the source) in binary groups, and bits 0 and 1 are stacks of four and two units in series, so one device width serves every bit. Each unit is switched at its drain: the sink's NMOS switch is in triode, and the source's standard-threshold PMOS switch, with its gate at vss, is a cascode that holds the unit's drain one VSG below vdd. The sink's reference copies 8 µA from the header line (ibias), and the source's reference turns that current round through a cascoded copy. Each gate line is filtered by two long nfet_01v8_lvt in weak inversion (0.1 to 1 GΩ), whose gate a small current holds one VGS above the line, and a transmission gate across each filter closes for the 32 cycles after a load. At code 0 every unit is off and the DAC draws 17 µA.
+
+The sizes, and the reason for each, are beside the devices in `ip/alc/sabrit_alc.spice`, and `doc/failures.rst` keeps what went wrong on the way: the kit's NMOS noise, the filter resistor's own noise, the source line at ss, the balance of sink and source, the leaking switch, the bypass at mid-rail, and the cost of one device a 1 µA unit in every bench of the whole circuit.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| alc | Reads the whole circuit's input common mode at gain code 7, holds the DAC alone 66 mV below it (the shift that a full-scale sink-against-source error of 1% plus 0.1 µA gives there) and sweeps all 256 codes at DC | step_min_ua, step_max_ua, dnl_lsb, monotonic, sink_source_ratio, idd_code0_ua |
+| ambient | Finds the DAC's current at codes 191, 192, 199, 200, 207 and 208 in the whole circuit at gain code 4 from operating points with a balanced ambient, puts the ambient in the middle of the largest of those three steps at its lower code, and runs the IMD3 bench's two tones on that ambient and residual | residual_ua, imd3_dbc |
+| noise_alc | Balances the ambient against code 255 and runs .noise at 100 kHz, then at code 0 without ambient, and takes the DAC's noise power as the difference | dac_noise_share_pct (of 2qI of the current that it cancels) |
+| stability | The stability deck with the DAC on the inputs, and at code 255 an ambient balanced against it at gain code 0 | pm_deg at alc_code 255 |
+| settle | Loads 127 during the search, then 128, 127, 0 and 200 through the logic in d_cosim with the ambient in the middle of the step from 127 to 128 and then at 200 µA, and times each measured load from alc_load's rise until the output stays within the transimpedance times 1 µA of its value at DC | settle_us, the worst of 127 to 128, 128 to 127 and 0 to 200 |
+
+The ambient bench measures the steps with a carry into bit 3 or above near 200 µA, where a binary DAC's steps differ most, and the alc bench holds every step of the DAC alone. The settling window of each load ends where the next load or the ambient's change begins.
+
 ## Probes in the core
 
 The stability and start-up benches are command benches. Each reads sabrit_core from the netlist that signoff hands it, extracted or schematic, flattens it when it is the hierarchical schematic, and writes a probed copy into the run folder with `benches/sabrit_probe.py`. A probe moves device terminals, found by their nets, onto a probe net.
@@ -184,9 +201,11 @@ On the schematic core, the rewritten stability bench gives the same figures as t
 
 sabrit_cal runs the 3-bit search with the most significant bit first. Each trial discharges the replica, charges it for 8 clock cycles, holds it for one cycle and strobes the comparator. After the third bit the code is held, cal_done is asserted, the replica, divider and comparator are powered down, and the logic's clock is stopped by the kit's clock gate (sky130_fd_sc_hd__dlclkp_1). The reset is asserted at once and released through a two-stage synchroniser on the free clock, so the search starts on a clean edge even when rst_n rises next to one, and a reset after cal_done starts a new search. cal_done rises on the 39th rising clock edge after a release between edges.
 
+The logic also holds the DAC's code. On every rising edge at which alc_load is high it takes alc[7:0] into alc_code[7:0], straight from flip-flops, so every bit changes on that one edge, and it raises alc_bypass for the next 32 cycles. alc_load opens the clock gate itself, so a load after cal_done is taken on the next edge, and the gate stays open until the bypass ends. The reset sets the code to 0 and runs the bypass for 32 cycles after its release.
+
 | File | What it holds |
 |---|---|
-| rtl/sabrit_cal.sv | Search, thermometer decoder, power-down and clock gate |
+| rtl/sabrit_cal.sv | Search, thermometer decoder, DAC code register and bypass counter, power-down and clock gate |
 | rtl/sabrit_reset_sync.sv | Reset synchroniser |
 | rtl/sabrit_kit_defines.svh | Defines that select the functional views of the kit's cells in Icarus |
 
@@ -194,11 +213,11 @@ Icarus and d_cosim take the clock gate's Verilog from the kit under `$PDK_ROOT`.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| logic | Runs the search against the model with the replica's time constant inside every code, 0.5% to each side of every decision threshold and far outside the range, resets in the middle of a search, and releases the reset next to a clock edge. It checks the held code, cal_done, the thermometer lines, the power-down, the stopped clock, the charge time and the cycle count, and names every failed check. | checks, failures |
-| reset | Starts with every input unknown, asserts rst_n while the clock is still unknown, starts the clock and releases rst_n. From 1 ps after the assertion it samples every output bit at each change and every nanosecond, and counts the bits that were ever X or Z. | samples, unknown_outputs |
+| logic | Runs the search against the model with the replica's time constant inside every code, 0.5% to each side of every decision threshold and far outside the range, resets in the middle of a search, and releases the reset next to a clock edge. It loads DAC codes after cal_done with the clock gated, in the low half of a cycle, during a bypass, with alc_load held for four edges and during a search, with many bits changing (0 to 200, 127 to 128 and back, 255 to 0). It checks the held code, cal_done, the thermometer lines, the power-down, the stopped clock, the charge time and the cycle count, and for each load the edge that takes it, every bit of alc_code changing on that one gated edge, the 32-cycle bypass from the last load and the stopped clock after it, and names every failed check. | checks, failures |
+| reset | Starts with every input unknown, alc and alc_load included, asserts rst_n while the clock is still unknown, starts the clock and releases rst_n with alc_load low, and loads one code late in the run. From 1 ps after the assertion it samples every output bit at each change and every nanosecond, and counts the bits that were ever X or Z. | samples, unknown_outputs |
 | flow | Runs `make flow` and reads the flow's reports after routing. | setup_slack_ns, hold_slack_ns (the worse of the two corners, and each corner alone), route_violations, cell_count, cell_area_um2 |
 
-`make flow` runs `flow/run_flow.sh`, which calls the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` with `flow/config.mk` on two threads and writes everything under `build/flow`. Synthesis reads the RTL with read_slang. The constraints in `flow/constraint.sdc` set the 10 MHz clock, the drivers and loads of the analog top level, 90 ns for the comparator's decision after the strobe (the limit of its decision-time row), 10 ns for the outputs, and a 5% derate, early and late, on cells and wires. rst_n is bounded to 10 ns without a hold check, because its release passes the synchroniser. Timing is repaired and judged at two corners. The kit has no Liberty at the ends of the specification's range, so the flow takes the nearest views outside it, ss at 1.60 V and ff at 1.95 V, both at −40 °C. At 1.60 V the cold view is the slower one. At 1.95 V the cold view gave the routed block less hold slack than the view at 100 °C (0.104 against 0.118 ns) in a one-off timing check of the routed block, which is not kept in the project.
+`make flow` runs `flow/run_flow.sh`, which calls the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` with `flow/config.mk` on two threads and writes everything under `build/flow`. The die is 80 µm square, because the DAC's code register and counter raised the utilisation of the earlier 70 µm die to 71%. Synthesis reads the RTL with read_slang. The constraints in `flow/constraint.sdc` set the 10 MHz clock, the drivers and loads of the analog top level, 90 ns for the comparator's decision after the strobe (the limit of its decision-time row), 10 ns for alc and alc_load from the host's registers and for the outputs, and a 5% derate, early and late, on cells and wires. rst_n is bounded to 10 ns without a hold check, because its release passes the synchroniser. Timing is repaired and judged at two corners. The kit has no Liberty at the ends of the specification's range, so the flow takes the nearest views outside it, ss at 1.60 V and ff at 1.95 V, both at −40 °C. At 1.60 V the cold view is the slower one. At 1.95 V the cold view gave the routed block less hold slack than the view at 100 °C (0.104 against 0.118 ns) in a one-off timing check of the routed block, which is not kept in the project.
 
 The figures of the logic bench, the reset test and the flow are in the results above. In the cal bench, rst_n rises on a rising clock edge at 2.0 µs, and the synchroniser takes the release on that edge, so cal_done rises at 5.803 µs at every corner, on the 39th edge counted from the release.
 
@@ -209,5 +228,5 @@ The figures of the logic bench, the reset test and the flow are in the results a
 - `doc/failures.rst` keeps each design failure met so far with its cause and fix.
 - `doc/crossings.rst` records the runs at the crossing corners and the mismatch sweep of the calibration.
 - `doc/imd3_sweep.rst` records IMD3 against tone amplitude at the slow, typical and fast corners.
-- `doc/model_records.rst` describes the model and its fit, and records the calibration spread and the response at every gain code on the model.
-- `signoff/pending` lists every row that is not met yet and every part that is not built. It holds the ambient-light cancellation DAC, the review findings that its rows will cover, and C1's printed level row at slow.
+- `doc/model_records.rst` describes the model and its fit, and records the calibration spread, the response at every gain code and the residual over the ambient range on the model.
+- `signoff/pending` lists every row that is not met yet and every part that is not built. It holds C1's printed level row at slow.
