@@ -218,7 +218,11 @@ output between LED pulses, work out the photocurrent from the transimpedance, an
 that leaves the least residual. At code 0 every unit is off and the DAC draws only its reference
 current. The DAC's noise at the inputs and the current that its source draws from vdd grow with
 the code, so the input-referred noise and the supply current of the electrical characteristics
-hold at ALC code 0. The calibration does not use the signal path, so it runs at any ALC code.
+hold at ALC code 0. At code 255, with the ambient balanced against it, the noise at 100 kHz is
+4.06 pA/√Hz at tt and 4.21 pA/√Hz at fast (capacitor code 3), against 0.87 and 0.99 pA/√Hz at
+code 0, and the supply current rises by the source's current of about 1 µA a step. The noise
+figures come from the noise_alc bench of the CI run that the electrical characteristics quote.
+The calibration does not use the signal path, so it runs at any ALC code.
 
 The units mirror the header line (ibias) through references whose gate lines are filtered by
 resistors of hundreds of megaohms, which keeps the reference's noise off the inputs. When a code
@@ -245,8 +249,8 @@ across each filter for 32 clock cycles, and the lines settle through their diode
      - The filters are bypassed from the load edge. A new load restarts the 32 cycles.
    * - Settled
      -
-     - The output is within 1 LSB (the transimpedance times 1 µA) of its final value 1.5 to
-       2.6 µs after alc_load rises at tt.
+     - The output is within 1 LSB (the transimpedance times 1 µA) of its final value 1.46 to
+       2.52 µs after alc_load rises at tt, and 2.74 µs at the most at fast.
 
 Keep clk running for the 32 cycles after a load. After that the logic stops its clock again.
 rst_n sets the code to 0 and runs the bypass for 32 cycles after its release, so the lines are
@@ -261,7 +265,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run, ``bash .ci/run`` on a clean clone of
-commit eaa139d on 2026-12-23 with signoff 1.6c (reports ``build/signoff/sabrit/report.json`` and
+commit 4bd9597 on 2026-12-24 with signoff 1.6c (reports ``build/signoff/sabrit/report.json`` and
 ``build/signoff/CELL/report.json`` for each drawn block). Minimum and maximum are taken over the
 tt, slow and fast corners, and typical is the tt corner. Where a row runs at fewer corners, its
 conditions say so. In the source column, extracted means that every analog block is simulated
@@ -307,35 +311,35 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      - Gain code 4
      - 0.977
      - 1.017
-     - 1.020
+     - 1.019
      - MHz
      - extracted
    * - −3 dB bandwidth after calibration, mismatch
      - Slow corner, 5 samples
      - 0.973
      -
-     - 0.981
+     - 0.980
      - MHz
      - extracted
    * - Bandwidth error before calibration
      - Reset code 3
      - −18.2
-     - +1.8
+     - +1.7
      - +29.0
      - %
      - extracted
    * - Peaking after calibration
      - Gain code 4
-     - 0.064
-     - 0.093
-     - 0.122
+     - 0.066
+     - 0.096
+     - 0.124
      - dB
      - extracted
    * - Peaking after calibration, mismatch
      - Slow corner, 5 samples
-     - 0.057
+     - 0.060
      -
-     - 0.078
+     - 0.080
      - dB
      - extracted
    * - Calibrated capacitor code
@@ -361,9 +365,9 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      - extracted
    * - Common-mode loop peak
      - Every gain code, capacitor codes 0 and 7
-     - −24.5
+     - −24.6
      -
-     - −23.6
+     - −23.7
      - dB
      - extracted
    * - Start-up time
@@ -375,30 +379,30 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      - extracted
    * - Start-up time, mismatch
      - Slow and fast corners, 8 samples each
-     - 0.82
+     - 0.83
      -
-     - 1.29
+     - 1.25
      - µs
      - extracted
    * - IMD3
      - Tones at 200 and 360 kHz, 0.5 Vpp differential each
-     - −97.5
+     - −97.45
      - −88.2
-     - −70.7
+     - −70.65
      - dBc
      - extracted
    * - Input-referred noise
-     - 100 kHz, fast corner, worse of capacitor codes 3 and 7
+     - 100 kHz, fast corner, worse of capacitor codes 3 and 7, ALC code 0
      -
      -
      - 1.066
      - pA/√Hz
      - extracted
    * - Supply current after calibration
-     - Gain code 4
-     - 1.565
-     - 1.682
-     - 1.766
+     - Gain code 4, ALC code 0
+     - 1.581
+     - 1.699
+     - 1.784
      - mA
      - extracted
    * - Comparator offset
@@ -422,6 +426,69 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      - +0.167
      - % of VDD
      - extracted
+   * - ALC end-point step
+     - Sink and source, every corner
+     - 0.981
+     -
+     - 1.045
+     - µA
+     - extracted DAC
+   * - ALC differential nonlinearity
+     - Sink and source, every code
+     -
+     -
+     - 0.136
+     - LSB
+     - extracted DAC
+   * - ALC sink against source
+     - Worst code, share of 1% of the current plus 0.1 µA
+     -
+     - 0.432
+     - 0.827
+     -
+     - extracted DAC
+   * - ALC supply current
+     - Code 0
+     - 16.74
+     - 17.28
+     - 17.79
+     - µA
+     - extracted DAC
+   * - ALC residual
+     - Ambient in the middle of the largest step near 200 µA, gain code 4
+     - 0.522
+     - 0.557
+     - 0.592
+     - µA
+     - extracted
+   * - IMD3 with ambient
+     - That ambient and residual, tones as for IMD3
+     - −95.08
+     - −88.29
+     - −70.71
+     - dBc
+     - extracted
+   * - ALC settling to 1 LSB
+     - From alc_load, worst of 0 to 200, 127 to 128 and 128 to 127
+     - 2.52
+     - 2.52
+     - 2.74
+     - µs
+     - extracted, RTL in d_cosim
+   * - Input-referred noise at ALC code 255
+     - 100 kHz, capacitor code 3, ambient balanced against the code
+     - 3.93
+     - 4.06
+     - 4.21
+     - pA/√Hz
+     - extracted
+   * - Phase margin at ALC code 255
+     - Ambient balanced against the code, gain codes 0 and 7, capacitor codes 0 and 7
+     - 59.7
+     -
+     - 82.9
+     - °
+     - extracted
    * - Amplifier open-loop gain
      - Extracted core with 2 pF and the filter's resistors on each output
      - 60.99
@@ -431,9 +498,9 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      - extracted
    * - Model against the circuit
      - Worst bandwidth error over the eight capacitor codes, gain code 4
-     - 0.08
-     - 0.08
-     - 0.20
+     - 0.06
+     - 0.06
+     - 0.24
      - %
      - model and extracted
    * - Model's bandwidth after its own calibration
@@ -445,14 +512,14 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      - model
    * - Setup slack of the search logic
      - Slow and fast Liberty corners, 5% derate, 10 MHz
-     - 9.51
+     - 9.33
      -
      -
      - ns
      - routed layout
    * - Hold slack of the search logic
      - Slow and fast Liberty corners, 5% derate
-     - 0.103
+     - 0.096
      -
      -
      - ns
@@ -478,10 +545,17 @@ log (``build/signoff/sabrit/spec/BENCH/CORNER/command.log``).
      -
      - µm²
      - layout
-   * - Area of the search logic
-     - 151 cells, routed
+   * - Area of the ambient-light cancellation DAC
+     - Drawn layout
      -
-     - 1,505
+     - 17,548
+     -
+     - µm²
+     - layout
+   * - Area of the search logic
+     - 238 cells, routed
+     -
+     - 2,366
      -
      - µm²
      - routed layout
@@ -543,8 +617,9 @@ How the figures were made
 -------------------------
 
 Every figure on transistors comes from ngspice with SKY130's models. Every analog block (the
-amplifier core, the gain bank, R2, both capacitor banks, the replica with its divider and the
-comparator) is its extracted layout, with capacitance only. The kit's standard cells of the top
+amplifier core, the gain bank, R2, both capacitor banks, the replica with its divider, the
+comparator and the ambient-light cancellation DAC) is its extracted layout, with capacitance
+only. The kit's standard cells of the top
 level are schematics with junction areas, and the wires between the blocks are the top level's
 estimates until the blocks are joined in one layout. The search logic runs in Icarus through d_cosim during
 the calibration. The corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, −20 °C, high resistors and

@@ -301,8 +301,8 @@ the DAC's rows, which run at every corner with the DAC from its extracted layout
        with every block extracted; the replica's own row replica_at_vhalf; the replica_match
        bench of the model's records.
    * - 22
-     - The datasheet gave no maximum output load, though a heavier load lowers the phase margin,
-       nor the ALC code of the noise and supply-current rows, which grow with it.
+     - The datasheet gave no maximum load, though more load lowers the phase margin, nor the ALC
+       code of the noise and current rows, which grow with it.
      - low
-     - 2 pF maximum; ALC code 0.
+     - 2 pF maximum, and ALC code 0 in both rows.
      - Rows phase_margin, input_noise and supply_current.

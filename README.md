@@ -62,7 +62,7 @@ Run the tests and the whole sign-off:
 bash .ci/run
 ```
 
-`make check` draws every analog block, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the seven analog blocks into `build/layout/CELL.gds`, and `make layout-png` renders each into `doc/CELL_layout.png`.
+`make check` draws every analog block, runs the measurement tests and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the search logic for co-simulation, `make layout` draws the eight analog blocks into `build/layout/CELL.gds`, and `make layout-png` renders each into `doc/CELL_layout.png`.
 
 `make cal` runs the one calibration at the typical corner and leaves the mismatch samples of the calibration rows to `make check`, which runs them at the slow corner. Three longer runs stay outside CI. `doc/crossings.rst` records the first two and `doc/imd3_sweep.rst` the third. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (52 minutes on three cores of a machine shared with other runs), `make mismatch` runs the calibration with 30 mismatch samples at the slow and at the fast corner (its slow corner took 83 minutes on three cores of a shared machine), and `make imd3-sweep` runs the IMD3 bench at six tone amplitudes at the slow, typical and fast corners (about 10 minutes on three cores). Two more records run on the model and are kept in Records on the model: `make model-mismatch` draws the calibration path's errors 1000 times at slow, tt and fast (about 6 minutes on two cores), and `make model-gain` gives the response at every gain code (about 2 minutes).
 
@@ -70,41 +70,52 @@ bash .ci/run
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit eaa139d on 2026-12-23, with an empty HOME and `../shared` beside the clone, with signoff 1.6c. It took 14 min 19 s on 8 cores. All eight configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 27 of 27 rows and 4 of 4 planted faults) and the configuration of each drawn block, `signoff/CELL.toml` (report `build/signoff/CELL/report.json`). Every configuration's lock check passed. In that run `signoff/pending` listed the ambient-light cancellation DAC, which is not built yet, and the three review findings that its rows will cover. C1's printed stretch row, missed at slow (below), was added to it afterwards.
+The figures below come from one run, `bash .ci/run` (which runs `make check`) on a clean clone of commit 4bd9597 on 2026-12-24, with an empty HOME and `../shared` beside the clone, with signoff 1.6c. It took 32 min 10 s on 8 cores. All nine configurations end in SIGNOFF PASS: `signoff/sabrit.toml` (report `build/signoff/sabrit/report.json`, 38 of 38 rows and 5 of 5 planted faults) and the configuration of each drawn block, `signoff/CELL.toml` (report `build/signoff/CELL/report.json`). Every configuration's lock check passed. In that run `signoff/pending` held C1's printed stretch row at slow alone (below).
 
-Every analog block is simulated from its extracted layout (capacitance only) in every bench. The kit's standard cells of the top level are schematics with junction areas, and the wires between the blocks are the top level's estimates until the blocks are joined in one layout. Sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml`, a configuration of kind models, although its benches simulate the analog blocks' extracted netlists: each run folder's `cells.spice` holds every analog block marked "extracted by Magic", and the kit's cells as schematics. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C).
+Every analog block is simulated from its extracted layout (capacitance only) in every bench. The kit's standard cells of the top level are schematics with junction areas, and the wires between the blocks are the top level's estimates until the blocks are joined in one layout. Sign-off prints "met on the schematic" for the rows of `signoff/sabrit.toml`, a configuration of kind models, although its benches simulate the analog blocks' extracted netlists: each run folder's `cells.spice` holds every analog block marked "extracted by Magic", and the kit's cells as schematics. The model rows compare the real-number model with that circuit. The logic rows come from RTL simulation in Icarus, and the flow rows from the routed layout with the flow's own extraction. Worst is the figure nearest its limit over the corners (tt, slow at ss, 1.71 V and −20 °C, fast at ff, 1.89 V and 85 °C). The DAC's rows set its code as their benches say, and every other row runs with the DAC at code 0, its value after reset.
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
 | Transimpedance, gain code 4, untrimmed | 92 to 96 dBΩ | 92.97 dBΩ | fast | 92.97 to 94.90 | met |
-| Bandwidth after calibration | 0.88 to 1.12 MHz | 0.977 MHz | slow | 0.977 to 1.020 | met |
-| Peaking after calibration | ≤ 1 dB | 0.122 dB | fast | 0.064 to 0.122 | met |
-| Bandwidth error before calibration (printed) | none | | | −18.2% to +29.0% (+1.8% at tt) | printed |
-| Bandwidth after calibration, 5 mismatch samples | 0.88 to 1.12 MHz | 0.973 MHz | slow, sample 1 | 0.973 to 0.981 | met |
-| Peaking after calibration, 5 mismatch samples | ≤ 1 dB | 0.078 dB | slow, sample 4 | 0.057 to 0.078 | met |
+| Bandwidth after calibration | 0.88 to 1.12 MHz | 0.977 MHz | slow | 0.977 to 1.019 | met |
+| Peaking after calibration | ≤ 1 dB | 0.124 dB | fast | 0.066 to 0.124 | met |
+| Bandwidth error before calibration (printed) | none | | | −18.2% to +29.0% (+1.7% at tt) | printed |
+| Bandwidth after calibration, 5 mismatch samples | 0.88 to 1.12 MHz | 0.973 MHz | slow, sample 1 | 0.973 to 0.980 | met |
+| Peaking after calibration, 5 mismatch samples | ≤ 1 dB | 0.080 dB | slow, sample 4 | 0.060 to 0.080 | met |
 | Whole circuit after calibration, typical | 92 to 96 dBΩ | 94.01 dBΩ | tt | 94.01 | met |
 | Whole circuit after calibration | 92 to 96 dBΩ | 92.97 dBΩ | fast | 92.97 to 94.90 | met |
 | Phase margin, every gain code, capacitor codes 0 and 7 | ≥ 50° | 65.0° | fast, gain 7, cap 7 | 65.0 to 80.6 | met |
-| Common-mode loop peak | ≤ −6 dB | −23.6 dB | fast, gain 7, cap 0 | −24.5 to −23.6 | met |
+| Common-mode loop peak | ≤ −6 dB | −23.7 dB | fast, gain 7, cap 0 | −24.6 to −23.7 | met |
 | Start-up time | ≤ 20 µs | 0.93 µs | slow | 0.83 to 0.93 | met |
-| IMD3, slow corner | ≤ −60 dBc | −97.5 dBc | slow | −97.5 | met |
+| IMD3, slow corner | ≤ −60 dBc | −97.45 dBc | slow | −97.45 | met |
 | IMD3, typical (stretch) | ≤ −70 dBc | −88.2 dBc | tt | −88.2 | met |
 | Input-referred noise at 100 kHz, hot | ≤ 2 pA/√Hz | 1.066 pA/√Hz | fast | 1.066 | met |
-| Supply current after calibration | ≤ 3 mA | 1.682 mA | tt | 1.682 | met |
-| Model against the circuit, worst bandwidth error over the capacitor codes | ≤ 10% | 0.20% | slow | 0.08 to 0.20 | met |
-| Logic bench failures | 0 | 0 | 369 checks | | met |
-| Unknown outputs after reset | 0 | 0 | 6549 samples | | met |
-| Setup slack, slow and fast, 5% derate | ≥ 0 ns | 9.510 ns | slow | 9.510 and 9.600 | met |
-| Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.103 ns | fast | 0.212 and 0.103 | met |
-| Routing violations | 0 | 0 | 151 cells, 1505 µm² | | met |
+| Supply current after calibration | ≤ 3 mA | 1.699 mA | tt | 1.699 | met |
+| Model against the circuit, worst bandwidth error over the capacitor codes | ≤ 10% | 0.24% | fast | 0.06 to 0.24 | met |
+| Logic bench failures | 0 | 0 | 516 checks | | met |
+| Unknown outputs after reset | 0 | 0 | 9552 samples | | met |
+| Setup slack, slow and fast, 5% derate | ≥ 0 ns | 9.334 ns | slow | 9.334 and 9.584 | met |
+| Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.096 ns | fast | 0.207 and 0.096 | met |
+| Routing violations | 0 | 0 | 238 cells, 2366 µm² | | met |
 | Model's bandwidth after its own calibration (project row) | 0.88 to 1.12 MHz | 1.043 MHz | slow | 1.017 to 1.043 (codes 3, 0, 6) | met |
-| IMD3, every corner (project row) | ≤ −60 dBc | −70.7 dBc | fast | −97.5 to −70.7 | met |
-| Start-up time, 8 mismatch samples at slow and fast (project row) | ≤ 20 µs | 1.29 µs | slow, sample 2 | 0.82 to 1.29 | met |
+| IMD3, every corner (project row) | ≤ −60 dBc | −70.65 dBc | fast | −97.45 to −70.65 | met |
+| Start-up time, 8 mismatch samples at slow and fast (project row) | ≤ 20 µs | 1.25 µs | slow, sample 5 | 0.83 to 1.25 | met |
 | Gain step, smallest (project row) | ≥ 1.7 dB | 1.938 dB | tt | 1.938 to 1.939 | met |
 | Gain step, largest (project row) | ≤ 2.3 dB | 2.053 dB | fast | 2.051 to 2.053 | met |
 | Comparator offset, mean ± 3σ of 30 samples (project row) | ±5 mV | −2.98 mV | slow | −2.98 to +2.60 | met |
 | Comparator decision time, 2.8 mV input (project row) | ≤ 90 ns | 11.4 ns | slow | 11.4 | met |
 | Divider ratio error, mean ± 3σ of 30 samples (project row) | ±0.5% of VDD | +0.167% | slow | −0.091 to +0.167 | met |
+| ALC end-point step, smaller of sink and source (project row) | ≥ 0.9 µA | 0.981 µA | slow | 0.981 to 1.037 | met |
+| ALC end-point step, larger of sink and source (project row) | ≤ 1.1 µA | 1.045 µA | fast | 0.981 to 1.045 | met |
+| ALC DNL, every code (project row) | ≤ 0.5 LSB | 0.136 LSB | fast | 0.074 to 0.136 | met |
+| ALC monotonic (project row) | every step rises | yes | | yes at every corner | met |
+| ALC sink against source, share of 1% of the current plus 0.1 µA (project row) | ≤ 1 | 0.827 | fast | 0.260 to 0.827 | met |
+| ALC supply current at code 0 (project row) | ≤ 20 µA | 17.28 µA | tt | 17.28 | met |
+| Residual in the largest ALC step near 200 µA, gain code 4 (project row) | ≤ 0.85 µA | 0.592 µA | fast | 0.522 to 0.592 | met |
+| IMD3 with that ambient and residual (project row) | ≤ −60 dBc | −70.71 dBc | fast | −95.08 to −70.71 | met |
+| Settling to 1 LSB after alc_load (project row) | ≤ 5 µs | 2.74 µs | fast, 0 to 200 | 2.52 to 2.74 | met |
+| ALC noise at code 255, share of 2qI (project row) | ≤ 25% | 19.4% | fast | 18.3 to 19.4 | met |
+| Phase margin at ALC code 255, gain codes 0 and 7, capacitor codes 0 and 7 (project row) | ≥ 50° | 59.7° | fast, gain 7, cap 7 | 59.7 to 82.9 | met |
 | Calibrated code (printed) | none | | | 1 at slow, 3 at tt, 6 at fast, 1 in all 5 samples at slow | printed |
 
 Each drawn block is signed off on its own, with DRC in KLayout and Magic, LVS, extraction and one or two rows on the block alone at tt, slow and fast.
@@ -119,10 +130,11 @@ Each drawn block is signed off on its own, with DRC in KLayout and Magic, LVS, e
 | sabrit_c2_bank | Parasitic from g, share of C2 at code 3 | ≤ 2% | 1.57% at fast | 1.13 to 1.57 | |
 | sabrit_replica | Replica against vhalf after the charge time, code 3 | −155 to +220 mV | +200.5 mV at fast | −93.9 to +200.5 | 37,723 µm² |
 | sabrit_comparator | Offset of the drawn comparator, mean ± 3σ of 30 samples at slow | ±5 mV | −3.00 mV | −3.00 to +2.84 | 7,920 µm² |
+| sabrit_alc | Sink against source over every code, share of 1% of the current plus 0.1 µA, inputs at 0.46 V | ≤ 1 | 0.903 at fast | 0.501 to 0.903 | 17,548 µm² |
 
 R2's row is exact because the drawn unit is the kit's unit and wire resistance is not extracted, so it catches a wrong unit or topology only. The printed stretch row of C1, its levels with the photodiode against C2's, reads +0.82% at tt, +2.15% at slow and −0.63% at fast in the same CI run. At slow it lies outside its ±2% band and is printed as missed, because the fixed 5 pF photodiode is a smaller share where the MIM reads high.
 
-The same CI run planted nine faults in copies of the project, and each was caught. Exchanging the switches of gain codes 6 and 7 in the gain bank's schematic, which its layout then draws too, fails the smallest gain step (−1.92 dB). Opening the bias mirror fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 17 units instead of 28 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.280 to 1.528 MHz, above its row at every corner. A charge count one cycle long gives the logic bench 104 failures. In the layouts, typing outp for outn in the core's trunk list, taking every tap stub of the gain bank from the bottom of its column, stopping the replica's top-plate bridges one row short, and placing each stub via of the comparator at the top of its stub all fail LVS of their block. Typing all 60 fixed units of C1 in one orientation fails its parasitic row at 9.5%.
+The same CI run planted ten faults in copies of the project, five in `signoff/sabrit.toml` and one in each of the configurations of the core, the gain bank, C1, the replica and the comparator, and each was caught. Exchanging the switches of gain codes 6 and 7 in the gain bank's schematic, which its layout then draws too, fails the smallest gain step (−1.92 dB). Opening the bias mirror fails the transimpedance row at 106 dBΩ. Starting the C2 bank at 17 units instead of 28 leaves the replica and so the code unchanged, and the model's bandwidth after its own calibration rises to 1.280 to 1.528 MHz, above its row at every corner. A charge count one cycle long gives the logic bench 116 failures. Giving the sink's bit 7 the 16 units of bit 6 fails the DAC's DNL row at 85 LSB. In the layouts, typing outp for outn in the core's trunk list, taking every tap stub of the gain bank from the bottom of its column, stopping the replica's top-plate bridges one row short, and placing each stub via of the comparator at the top of its stub all fail LVS of their block. Typing all 60 fixed units of C1 in one orientation fails its parasitic row at 9.5%.
 
 ## Layout and areas
 
@@ -138,7 +150,7 @@ Each analog block is drawn by its own short Magic Tcl script in `layout/`, from 
 | sabrit_alc | A sink array of 7 × 11 units and a source array of 9 × 9 units, each in a dummy ring, with every bit, reference pair and series stack centred on its array's middle (bit 2 in the centre, the stacks of bits 0 and 1 in the centre row); the drain switches in one row a side on the input strap, inp and inn on equal trunks beside the axis, and the filtered gate lines shielded from the switch drives by the supplies |
 | sabrit_comparator | The input pair as a cross-coupled quad over two rows, each latch pair in common centroid, all with dummies and mirror-symmetric wiring with the supplies as shields |
 
-The six leaves drawn in this step take 96,340 µm² together, 31,340 µm² (48%) over the 65,000 µm² of SABRIT architecture (section Layout of the filter and the calibration path). The budget assumed a 133 µm² slot for each MIM unit. Magic's rules keep a MIM 1.34 µm from another plate's metal3, and the top plate's contact takes no via4 over it, so C2 and the replica need 151 µm² a slot and C1, whose units are mirrored in pairs, about 147 µm². The replica holds its 100 units in 162 slots with its dummy ring, because each segment takes the foot of one column of a replica and reservoir pair, and its two resistor rows run under the array. The comparator takes 7,920 µm² for its shielded, mirrored channels, which brought its offset from 9.6 mV at slow on its first extraction to under 1 mV without mismatch. With the core, the seven blocks take 146,297 µm².
+The six leaves drawn in this step take 96,340 µm² together, 31,340 µm² (48%) over the 65,000 µm² of SABRIT architecture (section Layout of the filter and the calibration path). The budget assumed a 133 µm² slot for each MIM unit. Magic's rules keep a MIM 1.34 µm from another plate's metal3, and the top plate's contact takes no via4 over it, so C2 and the replica need 151 µm² a slot and C1, whose units are mirrored in pairs, about 147 µm². The replica holds its 100 units in 162 slots with its dummy ring, because each segment takes the foot of one column of a replica and reservoir pair, and its two resistor rows run under the array. The comparator takes 7,920 µm² for its shielded, mirrored channels, which brought its offset from 9.6 mV at slow on its first extraction to under 1 mV without mismatch. With the core, the seven blocks take 146,297 µm², and with the DAC's 17,548 µm² the eight drawn blocks take 163,845 µm² (areas from the CI run above).
 
 ![Layout of the amplifier core](doc/sabrit_core_layout.png)
 
@@ -152,15 +164,17 @@ The core is mirrored about a vertical axis, with the p side on the left. From th
 |---|---|---|
 | ![Gain bank](doc/sabrit_gain_bank_layout.png) | ![R2](doc/sabrit_r2_layout.png) | ![Comparator](doc/sabrit_comparator_layout.png) |
 
+![Layout of the ambient-light cancellation DAC](doc/sabrit_alc_layout.png)
+
 ## Calibration against the parasitics
 
 The replica's bank and its vhalf reservoir are copies of C2 in the same 10 µm unit with the same counts, and the half step that makes the search round to the nearest level sits in the charge string (53¾ units). Extraction adds about 7% to C2 and to the replica alike, 4.6% of it between the MIM plates. The table gives the calibration at each corner from `signoff sim signoff/sabrit.toml cal --corner tt,slow,fast --samples 0` with the core alone extracted (on a clone of commit a677c95) and with every block extracted and the first levels (commit 16f2e64), and from the CI run above with the levels moved down.
 
 | Corner | Core alone extracted | Every block, first levels | Every block, levels moved (CI) |
 |---|---|---|---|
-| tt | −1.9% before, code 3, 0.981 MHz | −8.2% before, code 2, 0.991 MHz | +1.8% before, code 3, 1.017 MHz |
+| tt | −1.9% before, code 3, 0.981 MHz | −8.2% before, code 2, 0.991 MHz | +1.7% before, code 3, 1.017 MHz |
 | slow | −21.7% before, code 0, 1.008 MHz | −26.2% before, code 0, 0.945 MHz | −18.2% before, code 1, 0.977 MHz |
-| fast | +25.7% before, code 6, 0.989 MHz | +16.6% before, code 5, 0.998 MHz | +29.0% before, code 6, 1.020 MHz |
+| fast | +25.7% before, code 6, 0.989 MHz | +16.6% before, code 5, 0.998 MHz | +29.0% before, code 6, 1.019 MHz |
 | fast_high_passives (crossing) | code 0, 0.943 MHz | code 0, 0.884 MHz | code 0, 0.977 MHz |
 
 Where the search had room, the extracted blocks moved the bandwidth after calibration by +1.0% (tt and fast), inside the ±1.5% that the calibration budget leaves for the amplifier, switches and wiring, so the charge string was not re-centred. At slow and at fast_high_passives the search stopped at the lowest level and the bandwidth fell by 6 to 7%, so the levels of all three banks were moved about 1.3 steps down (Design failures in `doc/failures.rst`). The parasitic at g is 1.13 to 1.57% of C2 at code 3 (the row of `signoff/sabrit_c2_bank.toml`), inside the 2% budget.
@@ -169,7 +183,7 @@ Five records are made outside CI, all with every analog block extracted. `make c
 
 ## Ambient-light cancellation DAC
 
-sabrit_alc sinks alc_code steps from inp to vss and sources the same from vdd into inn, about 1 µA a step. Its units are 4 µA devices (nfet_01v8_lvt 3/12 µm for the sink, pfet_01v8_lvt 4/8 µm for the source) in binary groups, and bits 0 and 1 are stacks of four and two units in series, so one device width serves every bit. Each unit is switched at its drain: the sink's NMOS switch is in triode, and the source's standard-threshold PMOS switch, with its gate at vss, is a cascode that holds the unit's drain one VSG below vdd. The sink's reference copies 8 µA from the header line (ibias), and the source's reference turns that current round through a cascoded copy. Each gate line is filtered by two long nfet_01v8_lvt in weak inversion (0.1 to 1 GΩ), whose gate a small current holds one VGS above the line, and a transmission gate across each filter closes for the 32 cycles after a load. At code 0 every unit is off and the DAC draws 17 µA.
+sabrit_alc sinks alc_code steps from inp to vss and sources the same from vdd into inn, about 1 µA a step. Its units are 4 µA devices (nfet_01v8_lvt 3/12 µm for the sink, pfet_01v8_lvt 4/8 µm for the source) in binary groups, and bits 0 and 1 are stacks of four and two units in series, so one device width serves every bit. Each unit is switched at its drain: the sink's NMOS switch is in triode, and the source's standard-threshold PMOS switch, with its gate at vss, is a cascode that holds the unit's drain one VSG below vdd. The sink's reference copies 8 µA from the header line (ibias), and the source's reference turns that current round through a cascoded copy. Each gate line is filtered by two long nfet_01v8_lvt in weak inversion (0.1 to 1 GΩ), whose gate a small current holds one VGS above the line, and a transmission gate across each filter closes for the 32 cycles after a load. At code 0 every unit is off and the DAC draws 17.3 µA at tt (row alc_supply of the CI run above).
 
 The sizes, and the reason for each, are beside the devices in `ip/alc/sabrit_alc.spice`, and `doc/failures.rst` keeps what went wrong on the way: the kit's NMOS noise, the filter resistor's own noise, the source line at ss, the balance of sink and source, the leaking switch, the bypass at mid-rail, and the cost of one device a 1 µA unit in every bench of the whole circuit.
 
