@@ -250,7 +250,8 @@ across each filter for 32 clock cycles, and the lines settle through their diode
    * - Settled
      -
      - The output is within 1 LSB (the transimpedance times 1 µA) of its final value 1.46 to
-       2.52 µs after alc_load rises at tt, and 2.74 µs at the most at fast.
+       2.52 µs after alc_load rises at tt, and 2.74 µs at the most at fast, in the settle bench
+       of the CI run that the electrical characteristics quote.
 
 Keep clk running for the 32 cycles after a load. After that the logic stops its clock again.
 rst_n sets the code to 0 and runs the bypass for 32 cycles after its release, so the lines are
