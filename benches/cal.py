@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from sabrit_bench import ROOT, fill, fixture, powerup, simulate
+from sabrit_bench import ROOT, fill, fixture, logic_image, powerup, simulate
 from sabrit_measure import (MeasureError, bandwidth_and_peaking, first_rise, read_wrdata, transfer,
                             write_columns)
 
@@ -41,15 +41,13 @@ def main():
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
         "ROOT": ROOT,
-        "VVP": os.path.join(ROOT, "build", "sabrit_cal.vvp"),
+        "VVP": logic_image(folder),
         "TONES": tone_sources(),
         "RELEASE": f"{RESET_RELEASE:g}",
         "STOP": f"{STOP:g}",
     }
     values["FIXTURE"] = fixture()
     values["POWERUP"] = powerup(values)
-    if not os.path.exists(values["VVP"]):
-        raise MeasureError(f"{values['VVP']} is not built; run make")
 
     # Before calibration: .ac at the reset code
     simulate(folder, "before", fill("cal_before.sp", values), "cal")

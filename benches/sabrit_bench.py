@@ -38,6 +38,23 @@ def powerup(values):
     return top + "\n" + block
 
 
+def logic_image(folder):
+    """The search logic's Icarus image, linked into the run folder under a lowercase name.
+
+    ngspice lowercases the strings of a .model line, so an absolute path with capitals in it
+    would no longer name the image.
+    """
+    image = os.path.join(ROOT, "build", "sabrit_cal.vvp")
+    if not os.path.exists(image):
+        raise MeasureError(f"{image} is not built; run make")
+    name = "sabrit_cal.vvp"
+    link = os.path.join(folder, name)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(image, link)
+    return name
+
+
 def parameter(name):
     """An integer parameter that signoff passes as SIGNOFF_<NAME>."""
     key = f"SIGNOFF_{name.upper()}"

@@ -7,7 +7,7 @@ import numpy as np
 
 from ambient import dac_currents, point_lines
 from noise_alc import read_values
-from sabrit_bench import ROOT, balance_lines, fill, fixture, powerup, simulate
+from sabrit_bench import balance_lines, fill, fixture, logic_image, powerup, simulate
 from sabrit_measure import MeasureError, read_wrdata
 
 GAIN_CODE = 4
@@ -65,9 +65,7 @@ def settle_time(time, output, final, tolerance, start, stop):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vvp = os.path.join(ROOT, "build", "sabrit_cal.vvp")
-    if not os.path.exists(vvp):
-        raise MeasureError(f"{vvp} is not built; run make")
+    vvp = logic_image(folder)
 
     # DAC currents at the loaded codes, from the whole circuit at DC
     codes = [127, 128, 200]

@@ -352,3 +352,10 @@ Coarser multitone that missed the peaking
    grid no longer resolves the peaking of a second-order response with a Q of 0.9 (0.652 dB
    against 0.688 dB, where the measurement test allows 0.03 dB), because no tone falls near the
    peak. The bench keeps its 20 µs window on a 50 kHz grid.
+
+Logic image lost in a clone with capitals in its path
+   The calibration and settling benches named the search logic's Icarus image by its absolute
+   path in the d_cosim model line. ngspice lowercases the strings of a .model line, so in a clone
+   under a mktemp folder vvp could not open the image, the logic never ran, and both benches
+   failed with no cal_done. The benches now link the image into the run folder under a lowercase
+   name and give that name alone.

@@ -146,3 +146,24 @@ def test_parameter_missing_or_garbled_fails(monkeypatch, value):
 def test_template_must_be_filled():
     with pytest.raises(MeasureError, match="unfilled"):
         sabrit_bench.fill("stability.sp", {"HEADER": "h.spice", "NETLIST": "n.spice"})
+
+
+# Logic image for d_cosim
+
+def test_logic_image_is_a_lowercase_link_in_the_run_folder(monkeypatch, tmp_path):
+    root = tmp_path / "Clone"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "sabrit_cal.vvp").write_text("image")
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    monkeypatch.setattr(sabrit_bench, "ROOT", str(root))
+    name = sabrit_bench.logic_image(str(folder))
+    assert name == name.lower() and not os.path.isabs(name)
+    assert (folder / name).read_text() == "image"
+    assert sabrit_bench.logic_image(str(folder)) == name
+
+
+def test_logic_image_must_be_built(monkeypatch, tmp_path):
+    monkeypatch.setattr(sabrit_bench, "ROOT", str(tmp_path))
+    with pytest.raises(MeasureError, match="not built"):
+        sabrit_bench.logic_image(str(tmp_path))
